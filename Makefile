@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON ?= python3
+SEQ := build/seq
+
+.PHONY: all seq gates cases test check signoff frame8 clean
+
+all: seq gates
+
+# SEQUENCER FOR d_cosim
+seq: $(SEQ)/lufdex_seq.vvp
+
+$(SEQ)/lufdex_seq.vvp: rtl/lufdex_seq.sv
+	mkdir -p $(SEQ)
+	iverilog -g2012 -o $@ $<
+
+# GATE-LEVEL SEQUENCER FOR THE POWER BENCH
+gates: $(SEQ)/lufdex_seq_gates.spice
+
+$(SEQ)/lufdex_seq.json: rtl/lufdex_seq.sv
+	mkdir -p $(SEQ)
+	TMPDIR=/tmp yosys -q -l $(SEQ)/yosys.log -p "read_slang $<; synth -top lufdex_seq -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  splitnets -ports; insbuf -buf sg13g2_buf_1 A X; opt_clean; stat -liberty $(LIBERTY); write_json $@"
+
+$(SEQ)/lufdex_seq_gates.spice: $(SEQ)/lufdex_seq.json tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< lufdex_seq $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
+
+# TEST FRAMES
+cases:
+	$(PYTHON) -m lufdex.make_cases
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lufdex.toml
+
+check: test signoff
+
+frame8: all
+	signoff sim signoff/lufdex.toml frame8 --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+supply power over one running symbol at each length, gate-level sequencer
+.param len=0
+.param piece={50n*(1+len)}
+.param tp0={10.5n + (6/(1+len) + 16)*piece}
+.param tend={tp0 + (2+8)*(1+len)*piece + 1n}
+
+* SUPPLY, CLOCK AND CONTROLS
+* Reset is released a quarter period before the P0 edge, 16 clock cycles after the supply is up.
+vdd vdd 0 pwl(0 0 0.3u {vdd})
+vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
+rclk clk_src clk 50
+vrst rst_n 0 pwl(0 0 {tp0-piece/4} 0 {tp0-piece/4+1n} {vdd})
+vlen len16 0 {len*vdd}
+vbin0 bin0 0 {vdd}
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* INPUT: ONE 50 MV CARRIER AT BIN 1 THROUGH 1 KOHM A SIDE
+vinp srcp 0 sin(0.65 0.025 {1/(8*(1+len)*piece)})
+vinn srcn 0 sin(0.65 -0.025 {1/(8*(1+len)*piece)})
+rinp srcp inp 1k
+rinn srcn inn 1k
+
+* SEQUENCER AT GATE LEVEL AND CHANNEL
+.include ../build/seq/lufdex_seq_gates.spice
+.include ../spice/lufdex_core.spice
+xseq clk rst_n len16 bin0 low low low sel_i0 sel_i1 sel_i2 sel_i3 sel_i4 neg_i sel_q0 sel_q1 sel_q2 sel_q3 sel_q4
++ neg_q chop rst_int valid vdd 0 lufdex_seq_gates
+xcore inp inn clk len16 sel_i0 sel_i1 sel_i2 sel_i3 sel_i4 neg_i sel_q0 sel_q1 sel_q2 sel_q3 sel_q4 neg_q chop rst_int
++ low low low low high low low low low high outip outin outqp outqn vdd 0 lufdex_core
+cl1 outip 0 0.5p
+cl2 outin 0 0.5p
+cl3 outqp 0 0.5p
+cl4 outqn 0 0.5p
+cv valid 0 10f
+
+.control
+save vdd vdd#branch valid
+foreach len 0 1
+  alterparam len=$len
+  reset
+  let piece = 50e-9*(1 + $len)
+  let tp0 = 10.5e-9 + (6/(1 + $len) + 16)*piece
+  let t1 = tp0 + 10*(1 + $len)*piece
+  let tend = t1 + 1e-9
+  set tp0v = $&tp0
+  set t1v = $&t1
+  set tendv = $&tend
+  tran 1n $tendv
+  let supply_w = -v(vdd)*vdd#branch
+  meas tran p_w avg supply_w from=$tp0v to=$t1v
+  let p_mw = p_w*1e3
+  if $len = 0
+    echo "p8_mw = $&p_mw"
+    set p8 = $&p_mw
+  else
+    echo "p16_mw = $&p_mw"
+    let ratio = p_mw/$p8
+    echo "ratio_16_8 = $&ratio"
+  end
+end
+.endc
+.end

@@ -1,0 +1,100 @@
+Design notes
+============
+
+These notes keep each failure met while building the first transistor cut, with its cause
+and its fix, and every place where the cut departs from the block plan. Figures name the
+bench and corner that gave them. All of them come from the schematic.
+
+Departures from the plan
+------------------------
+
+- **Chop in mid-piece.** chop toggles on the falling clk edge, together with the coefficient
+  sign, so every piece spends half its time in each chop state. The quad's offset then cancels
+  within each piece, whatever the coefficient magnitude, instead of over pairs of pieces (case
+  S3 of the design review).
+- **neg XOR chop.** The sequencer registers neg on the rising edge and chop on the falling
+  edge. The XOR is a kit xor2 cell inside ``lufdex_coeff``, so the swap of the coefficient
+  follows both.
+- **Multiplier current.** ``lufdex_mult`` takes 64 uA at 8 points (``mult_dc``, tt) against
+  about 42 uA planned. At a = 60 mV and 7.3 uA per pair, the quad's incremental steering is
+  only 0.44, so the transconductor needs 27.4 uA/V and tails of 9 uA to reach G_fs =
+  24 uA/V.
+- **Second degeneration segment.** It is about twice the first, not equal to it. At half
+  current the quad sits deeper in weak inversion and steers more (0.54 against 0.44), so an
+  equal segment gave G16/G8 = 0.68. With 2R the ratio is 0.502 at tt.
+- **Cascode-gate bypass.** A second len16 switch bypasses half of the multiplier's
+  cascode-gate resistor, so that the drop across it, and with it the fold headroom, does not
+  halve with the bias. Unlike the degeneration switch, it carries the 2 uA bias current.
+- **Trim DAC polarity.** The DAC units are PMOS sources, which hold their current over the
+  drain swing far better than NMOS units did. A set bit sources its unit into outn, which
+  keeps I_d,trim = (2 code - 31) I_u.
+- **PMOS coefficient followers.** An NMOS follower needed its gate near 1.05 V at
+  slow_cold, out of reach of the string. The followers are PMOS in their own wells, and the
+  string sits near 0.1 V.
+- **Constant string current.** The string current sets the full-scale coefficient a, so a
+  second feed restores it at 16 points. The followers, the replica and the ib branches still
+  halve.
+- **Replica source.** The replica quad device's source is held by a supply divider with a
+  small current term (0.245 to 0.258 V over the corners in ``coeff_dc``), not by a current
+  times a resistor, which would follow the bias current.
+- **Integrator sub-cells.** ``lufdex_integ`` is built from ``lufdex_integ_ota``,
+  ``lufdex_integ_cmfb`` and ``lufdex_integ_feedback``, and ``lufdex_mult`` from
+  ``lufdex_mult_cell`` and ``lufdex_mult_cmamp``, so that the stability bench can open each
+  loop at a gate node.
+- **CMFB reference.** The switched-capacitor CMFB takes its reference level from the OTA's ib
+  diode, which sits at the sinks' current density, rather than from a branch of its own.
+- **Integrator current.** 126 uA at 8 points (``integ_ac``, tt) against 300 uA planned, with
+  a unity-gain frequency of 60 MHz and 84 degrees of margin on the integrator's own bench.
+- **Reference decoupling.** The common-mode dividers carry 1.5 pF each rather than a few
+  pF, so that they settle within the reset cycles that follow power-up.
+
+Failures and fixes
+------------------
+
+- **Wide single fingers.** Mirrors ratioed by the width of one finger were far off: an
+  sg13_lv_pmos 35u single finger gave about half the current of a 10u one, and a 20u/2u
+  carried 2.7 times a 10u/2u. The first multiplier and OTA operating points collapsed to
+  0 V. Every ratioed device is now built from equal fingers of at most 10 um, with the ratio
+  set by the finger count.
+- **Summing node 50 mV high.** A fixed load with a small loop-controlled part had too little
+  range to absorb the mirror errors. All of the load current is now under the common-mode
+  loop.
+- **Fold node at 0.90 V.** Body effect on the PMOS fold cascodes. Their bulk is tied to the
+  source, and the cascode-gate resistor was raised to 200 kohm.
+- **Multiplier at 16 points with 2.8 uA per pair.** The cascode-gate drop halved with the
+  bias and lifted the bias NMOS drain by 0.2 V, where its output conductance in weak
+  inversion added 20 %. Fixed by the bypass above.
+- **Trim unit from 4.6 to 9.9 nA over the corners.** The NMOS DAC diode sat below
+  saturation at fast_hot while the units sat at 0.8 V. PMOS units fed from a series stack of
+  ten NMOS unit fingers off ib now give 5.2 to 6.2 nA with a 16/8 ratio of 0.49.
+- **Replica drain at 0.72 V.** The quad drains sit at 0.8 V, and the drain sensitivity gave
+  11 % more current in the quad stand-ins. The replica's PMOS diode was widened to lift its
+  drain to 0.80 V.
+- **String current 14 % high.** Drain-voltage sensitivity in weak inversion, about 25 % for
+  0.45 V at L = 2 um. The string sink ratio and the half-string resistance were recalibrated.
+- **Swap charge kick.** With 1 um switches and bare taps the end tap was kicked by 64 mV and
+  took 6.3 ns to settle to 1 %. Half-width switches and 150 fF on each tap give 9.8 mV and
+  4.0 ns (``coeff_tran``, tt).
+- **Taps pre-distorted for the wrong law.** The first taps followed an ideal tanh quad and
+  sat up to 18 % low at 0.383. The folded quad is nearly linear at a = 60 mV (``mult_dc``, tt:
+  1.017, 1.012 and 1.004 of ideal), so the taps now divide by those figures.
+- **Cascode bias at 0.2 V.** The OTA's PMOS cascode diode was too small. It is now 2u/1u,
+  with the NMOS one at 1u/1.5u.
+- **OTA operating point.** The CMFB control node has no DC path, and gmin and source stepping
+  ended in 'timestep too small'. The block benches hold that node through 1 Gohm from a
+  servo. The channel runs start from a supply ramp instead, where every node starts at 0 V.
+- **Output common-mode error.** The switched-capacitor CMFB leaves an error equal to its
+  control voltage minus its reference. The sinks were narrowed from 6 to 5.6 um to match
+  the fold current.
+- **Sequencer clock seen twice.** Bridged through an adc_bridge with an unknown band, every
+  clock edge reached the RTL as 0 to X to 1, which Verilog counts as two edges, and the
+  registers toggled twice. The bridge then had one threshold. That still failed, later: with
+  inputs bridged from analog nodes, a rejected time step asked Icarus to go back in time
+  ('time reversal' at reltol 1e-3). The sequencer's inputs are now digital events from a
+  d_source file, switching at the analog clock's 50 % points.
+- **Loop gains read with every probe excited.** The first stability run drove all Tian
+  probes at once, so the common-mode responses leaked into the differential return and the
+  OTA loop read a flat 5 dB. Each loop is now excited on its own.
+- **Servo closing a second loop.** Through 1 Gohm alone, the stability bench's servo on the
+  CMFB control node was a second common-mode path at a few hundred kHz and put a false
+  resonance into the CMFB loop gain. It now works through 1 GH in series.

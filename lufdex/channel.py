@@ -1,0 +1,298 @@
+"""Channel runs in ngspice: the deck around lufdex_core and the bins read at each valid pulse."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .frame import Frame
+from .timing import EDGE_S, READ_SHARE, Length
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "lufdex_core.spice"
+SEQUENCER = ROOT / "build" / "seq" / "lufdex_seq.vvp"
+
+CLOCK_DELAY_S = 10e-9
+POWER_UP_S = 0.3e-6
+INPUT_CM_V = 0.65
+SOURCE_OHM = 1e3
+CLOCK_OHM = 50.0
+LOAD_F = 0.5e-12
+BRIDGE_EDGE_S = 100e-12
+CLOCK_TO_OUTPUT_S = 200e-12
+RESET_CYCLES = 16
+
+_FATAL = re.compile(
+    r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+    r"unable to open|no such file|could not find|unknown subckt|too (few|many) parameters",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Conditions:
+    """The corner's header, optionally with temperature and supply replaced (trim runs)."""
+
+    header: str
+    temp: float | None = None
+    vdd: float | None = None
+
+    def text(self) -> str:
+        lines = self.header.splitlines()
+        found = {"temp": False, "vdd": False}
+        for index, line in enumerate(lines):
+            if line.lower().startswith(".temp"):
+                found["temp"] = True
+                if self.temp is not None:
+                    lines[index] = f".temp {self.temp:g}"
+            elif re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
+                found["vdd"] = True
+                if self.vdd is not None:
+                    lines[index] = f".param vdd={self.vdd:g}"
+        missing = [name for name, seen in found.items() if not seen]
+        if missing:
+            raise SimulationError(f"the header sets no {', '.join(missing)}")
+        return "\n".join(lines) + "\n"
+
+    def supply(self) -> float:
+        if self.vdd is not None:
+            return self.vdd
+        match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SimulationError("the header sets no vdd")
+        return float(match.group(1))
+
+
+@dataclass
+class Run:
+    """One channel run. A trim code is one value, or one value a symbol, loaded during P1."""
+
+    length: Length
+    k: int = 1
+    trim_i: int | tuple = 16
+    trim_q: int | tuple = 16
+    frame: Frame | None = None          # None shorts the input
+    symbols: int = 2
+    reset_cycles: int = RESET_CYCLES
+    extra_save: list = field(default_factory=list)
+
+    @property
+    def p0_edge_s(self) -> float:
+        """First rising clk edge after reset_cycles full cycles of rst_n low with the supply up."""
+        piece = self.length.piece_s
+        first_after_power_up = int(np.ceil((POWER_UP_S - CLOCK_DELAY_S - EDGE_S / 2) / piece))
+        return CLOCK_DELAY_S + EDGE_S / 2 + (first_after_power_up + self.reset_cycles) * piece
+
+    @property
+    def stop_s(self) -> float:
+        return self.p0_edge_s + self.symbols * self.length.symbol_s + 0.5 * self.length.piece_s
+
+    def codes(self, side: str) -> tuple:
+        value = self.trim_i if side == "i" else self.trim_q
+        codes = (value,) * self.symbols if isinstance(value, int) else tuple(value)
+        if len(codes) != self.symbols:
+            raise ValueError("one trim code per symbol is needed")
+        return codes
+
+    def code_change_s(self, symbol: int) -> float:
+        """Codes for a symbol are loaded at the start of its P1, while the integrators reset."""
+        return self.p0_edge_s + symbol * self.length.symbol_s + self.length.piece_s
+
+
+def _bits(code: int, width: int):
+    if not 0 <= code < 2**width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def _pwl(name, plus, minus, times, volts, offset):
+    pairs = []
+    for t, v in zip(times + offset, volts):
+        pairs.append(f"{t:.6e} {INPUT_CM_V + v / 2:.6e}")
+    positive = "\n+ ".join(pairs)
+    pairs = [f"{t:.6e} {INPUT_CM_V - v / 2:.6e}" for t, v in zip(times + offset, volts)]
+    negative = "\n+ ".join(pairs)
+    return f"v{name}p {plus} 0 pwl(\n+ {positive})\nv{name}n {minus} 0 pwl(\n+ {negative})\n"
+
+
+def sequencer_vectors(run: Run) -> str:
+    """clk, rst_n, len16 and bin as digital vectors, clk switching at the analog clock's 50 % points."""
+    piece = run.length.piece_s
+    release = run.p0_edge_s - piece / 4  # mid clock-low, clear of both edges
+    static = f"{'1s' if run.length.len16 else '0s'} " + " ".join(
+        "1s" if bit else "0s" for bit in reversed(_bits(run.k, 4)))
+    events = [(release, "rst", 1)]
+    edge, level = CLOCK_DELAY_S + EDGE_S / 2, 1
+    while edge < run.stop_s + piece:
+        events.append((edge, "clk", level))
+        edge += piece / 2
+        level ^= 1
+    lines = ["* time clk rst_n len16 bin3 bin2 bin1 bin0", f"0 0s 0s {static}"]
+    clock = reset = 0
+    for time, kind, value in sorted(events):
+        if kind == "clk":
+            clock = value
+        else:
+            reset = value
+        lines.append(f"{time:.6e} {clock}s {reset}s {static}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, reltol: float = 5e-4) -> str:
+    length = run.length
+    vdd = conditions.supply()
+    piece = length.piece_s
+
+    text = ["* lufdex channel run", conditions.text(), f".option reltol={reltol:g}",
+            f".include {netlist}", f".include {CORE}", ""]
+    text.append("* SUPPLY AND CONTROLS")
+    text.append("* Every run starts from power-up, so the CMFB capacitors start discharged.")
+    text.append(f"vdd vdd 0 pwl(0 0 {POWER_UP_S:.4e} {{vdd}})")
+    text.append(f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_DELAY_S:.4e} {EDGE_S:.1e} {EDGE_S:.1e} "
+                f"{piece / 2 - EDGE_S:.4e} {piece:.4e})")
+    text.append(f"rclk clk_src clk {CLOCK_OHM:g}")
+    text.append(f"vlen len16 0 {vdd * length.len16:g}")
+    for side in ("i", "q"):
+        codes = run.codes(side)
+        for bit in range(5):
+            levels = [_bits(code, 5)[bit] for code in codes]
+            points = [f"0 {vdd * levels[0]:g}"]
+            for symbol in range(1, run.symbols):
+                if levels[symbol] != levels[symbol - 1]:
+                    change = run.code_change_s(symbol)
+                    points.append(f"{change:.4e} {vdd * levels[symbol - 1]:g} "
+                                  f"{change + BRIDGE_EDGE_S:.4e} {vdd * levels[symbol]:g}")
+            text.append(f"vtrim_{side}{bit} trim_{side}{bit} 0 pwl({' '.join(points)})")
+
+    text.append("")
+    text.append("* INPUT THROUGH 1 KOHM A SIDE")
+    if run.frame is None:
+        text.append(f"vsrc src 0 {INPUT_CM_V}")
+        text.append(f"rinp src inp {SOURCE_OHM:g}")
+        text.append(f"rinn src inn {SOURCE_OHM:g}")
+    else:
+        if run.frame.points != length.points:
+            raise ValueError("frame length differs from the run's")
+        text.append(_pwl("in", "srcp", "srcn", run.frame.times, run.frame.volts, run.p0_edge_s))
+        text.append(f"rinp srcp inp {SOURCE_OHM:g}")
+        text.append(f"rinn srcn inn {SOURCE_OHM:g}")
+
+    text.append("")
+    text.append("* SEQUENCER")
+    # The RTL takes its inputs as scheduled digital events at the clock's mid-edge times. Inputs
+    # bridged from the analog clock reach Icarus at solver-dependent times, and a rejected
+    # time step then asks it to run backwards, which it cannot.
+    vectors = output.with_name(output.stem + "_inputs.txt")
+    vectors.write_text(sequencer_vectors(run))
+    text.append("adig [d_clk d_rstn d_len d_b3 d_b2 d_b1 d_b0] inputs")
+    text.append(f'.model inputs d_source(input_file="{vectors}")')
+    outputs = ([f"sel_i{b}" for b in range(4, -1, -1)] + ["neg_i"]
+               + [f"sel_q{b}" for b in range(4, -1, -1)] + ["neg_q", "chop", "rst_int", "valid"])
+    digital = " ".join(f"d_{name}" for name in outputs)
+    text.append(f"aseq [d_clk d_rstn d_len d_b3 d_b2 d_b1 d_b0] [{digital}] null sequencer")
+    text.append(f'.model sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"] '
+                f'delay={CLOCK_TO_OUTPUT_S:.1e}')
+    text.append(f"adac [{digital}] [{' '.join(outputs)}] bridge_out")
+    text.append(f".model bridge_out dac_bridge(out_low=0 out_high={vdd:g} "
+                f"t_rise={BRIDGE_EDGE_S:.1e} t_fall={BRIDGE_EDGE_S:.1e})")
+
+    text.append("")
+    text.append("* CHANNEL AND LOADS")
+    pins = ("inp inn clk len16 sel_i0 sel_i1 sel_i2 sel_i3 sel_i4 neg_i sel_q0 sel_q1 sel_q2 sel_q3 sel_q4 neg_q chop "
+            "rst_int trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 "
+            "outip outin outqp outqn vdd 0")
+    text.append(f"xcore {pins} lufdex_core")
+    for node in ("outip", "outin", "outqp", "outqn"):
+        text.append(f"cload_{node} {node} 0 {LOAD_F:.1e}")
+
+    saves = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)", "v(valid)"] + list(run.extra_save)
+    text.append("")
+    text.append(".control")
+    text.append("set wr_singlescale")
+    text.append("set wr_vecnames")
+    text.append("save " + " ".join(saves))
+    text.append(f"tran 1n {run.stop_s:.4e}")
+    text.append(f"wrdata {output} " + " ".join(saves))
+    text.append(".endc")
+    text.append(".end")
+    return "\n".join(text) + "\n"
+
+
+# A looser reltol than the project's 1e-4 shortens a run by 40 %; on a two-symbol trim run at tt
+# the bins moved by under 1 uV. A run that stops on 'timestep too small' is run again at 1e-4.
+RELTOLS = (5e-4, 1e-4)
+
+
+def simulate(run: Run, conditions: Conditions, netlist: Path, folder: Path, name: str):
+    """Run one deck and return its waveforms as a dict of arrays; raises on any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{name}.txt"
+    for attempt, reltol in enumerate(RELTOLS):
+        if output.exists():
+            output.unlink()
+        deck_path = folder / f"{name}.sp"
+        deck_path.write_text(deck(run, conditions, Path(netlist), output, reltol))
+        log_path = folder / f"{name}.log"
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=os.environ.copy())
+        log_text = log_path.read_text(errors="replace")
+        problems = [line for line in log_text.splitlines() if _FATAL.search(line)]
+        if result.returncode == 0 and not problems:
+            return read_waveforms(output)
+        stalled = any("timestep too small" in line.lower() for line in problems)
+        if stalled and attempt + 1 < len(RELTOLS):
+            log_path.rename(folder / f"{name}_reltol{reltol:g}.log")
+            print(f"note: {name} stalled at reltol {reltol:g}, run again at {RELTOLS[attempt + 1]:g}",
+                  file=sys.stderr)
+            continue
+        raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(problems[:3])}")
+    raise SimulationError(f"{name}: no run completed")
+
+
+def read_waveforms(path: Path) -> dict:
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no output written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path}: output too short")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: non-finite values")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_bins(waves: dict, length: Length, expected: int, vdd: float):
+    """I + jQ differential outputs a quarter into each valid pulse; exactly `expected` pulses."""
+    for name in ("time", "v(valid)", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"):
+        if name not in waves:
+            raise SimulationError(f"waveform {name} missing")
+    time = waves["time"]
+    high = waves["v(valid)"] > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    if len(rises) != expected:
+        raise SimulationError(f"{len(rises)} valid pulses, {expected} expected")
+    starts = time[rises]
+    instants = starts + READ_SHARE * length.piece_s
+    if instants[-1] > time[-1]:
+        raise SimulationError("run ends before the last read")
+    outi = waves["v(outip)"] - waves["v(outin)"]
+    outq = waves["v(outqp)"] - waves["v(outqn)"]
+    values = np.interp(instants, time, outi) + 1j * np.interp(instants, time, outq)
+    return values, instants

@@ -1,0 +1,74 @@
+"""Production trim: input shorted, 27 C and 1.2 V at the die's own process, two codes and a check."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import channel, frame, reference
+from .timing import Length
+
+TRIM_TEMP_C = 27.0
+TRIM_VDD_V = 1.2
+CODES = (8, 24)
+FULL_CODE = 31
+
+
+@dataclass
+class TrimResult:
+    code_i: int
+    code_q: int
+    bins: dict            # code -> complex offset bin (V) read at the valid instant
+    check: complex        # bin with the chosen codes
+    gain: float | None    # output volts per volt-second, where a carrier symbol was run
+
+
+def interpolate_code(code_a: int, value_a: float, code_b: int, value_b: float) -> int:
+    """Code that brings a linear offset-against-code line through zero, rounded and clamped."""
+    if code_a == code_b:
+        raise ValueError("two different codes are needed")
+    slope = (value_b - value_a) / (code_b - code_a)
+    if slope == 0 or not np.isfinite(slope):
+        raise ValueError("the trim has no effect on the offset")
+    code = code_a - value_a / slope
+    return int(np.clip(np.rint(code), 0, FULL_CODE))
+
+
+def mid_scale_bin(bins: dict) -> complex:
+    """Offset bin interpolated to the mid-scale code 15.5, where the DAC adds nothing."""
+    (code_a, value_a), (code_b, value_b) = sorted(bins.items())
+    share = (15.5 - code_a) / (code_b - code_a)
+    return value_a + share * (value_b - value_a)
+
+
+def carrier_gain(bins, test_frame: frame.Frame, silent: int, carrier: int) -> float:
+    """Output volts per volt-second of the unit-coefficient reference, from one carrier symbol."""
+    ideal = reference.bins(test_frame.times, test_frame.volts, test_frame.length, 1, test_frame.symbols)
+    if abs(ideal[carrier]) == 0:
+        raise ValueError("the carrier symbol carries nothing at bin 1")
+    return abs(bins[carrier] - bins[silent]) / abs(ideal[carrier])
+
+
+def run_trim(length: Length, header: str, netlist, folder, with_gain=False, k=1, prefix="trim") -> TrimResult:
+    """Codes A and B on two shorted symbols of one run, then a check run with the chosen codes.
+
+    With with_gain, a third symbol carries one bin-1 cosine at code B, for the gain at 27 C.
+    """
+    conditions = channel.Conditions(header, temp=TRIM_TEMP_C, vdd=TRIM_VDD_V)
+    vdd = conditions.supply()
+    symbols = 3 if with_gain else 2
+    codes = CODES + ((CODES[1],) if with_gain else ())
+    test_frame = frame.single_carrier(length.points, silent=2) if with_gain else None
+
+    run = channel.Run(length, k=k, trim_i=codes, trim_q=codes, frame=test_frame, symbols=symbols)
+    waves = channel.simulate(run, conditions, netlist, folder, f"{prefix}_codes")
+    values, _ = channel.read_bins(waves, length, symbols, vdd)
+    bins = {CODES[0]: values[0], CODES[1]: values[1]}
+    gain = carrier_gain(values, test_frame, 1, 2) if with_gain else None
+
+    code_i = interpolate_code(CODES[0], bins[CODES[0]].real, CODES[1], bins[CODES[1]].real)
+    code_q = interpolate_code(CODES[0], bins[CODES[0]].imag, CODES[1], bins[CODES[1]].imag)
+
+    run = channel.Run(length, k=k, trim_i=code_i, trim_q=code_q, symbols=1)
+    waves = channel.simulate(run, conditions, netlist, folder, f"{prefix}_check")
+    check, _ = channel.read_bins(waves, length, 1, vdd)
+    return TrimResult(code_i, code_q, bins, check[0], gain)
