@@ -98,3 +98,17 @@ Failures and fixes
 - **Servo closing a second loop.** Through 1 Gohm alone, the stability bench's servo on the
   CMFB control node was a second common-mode path at a few hundred kHz and put a false
   resonance into the CMFB loop gain. It now works through 1 GH in series.
+- **Load mismatch not chopped.** With the PMOS loads on the summing nodes, after the chop
+  swap, the untrimmed offset reached 9.3 mV over 8 samples at tt, beyond the trim range, and
+  one sample ended at 1.69 mV after trim (``offset``, tt). The loads now feed the quad drains
+  ahead of the swap, so their mismatch is chopped with the quad's: 4.4 mV untrimmed at worst
+  and 0.20 mV after trim over the same samples.
+- **Offset drift to slow_cold.** The trimmed offset reaches 2.24 mV at slow_cold over 8
+  samples (``offset``, slow_cold), while tt and fast_hot hold 0.20 and 0.82 mV. The trim
+  unit follows the constant-gm bias, which falls by a third at slow_cold (``bias_dc``), so a
+  share of the correction set at 27 C is lost. This is not fixed yet and is listed in
+  ``signoff/pending``.
+- **'timestep too small' at clk edges.** The gate-level power run and, once, a trim run at
+  reltol 1e-3 stopped at a clk edge. reltol 5e-4 and the trapezoidal method did not cure the
+  power run, and gmin raised from 1e-12 to 1e-10 did. The channel runs start at reltol 5e-4
+  and fall back to 1e-4, then to gmin 1e-10, when a run stalls.

@@ -33,6 +33,12 @@ _FATAL = re.compile(
 )
 
 
+# A looser reltol than the project's 1e-4 shortens a run by 40 %; on a two-symbol trim run at tt
+# the bins moved by under 1 uV. A run that stops on 'timestep too small' at a clk edge is run
+# again at 1e-4, and then with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin).
+SOLVER_OPTIONS = ("reltol=5e-4", "reltol=1e-4", "reltol=1e-4 gmin=1e-10")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -146,12 +152,12 @@ def sequencer_vectors(run: Run) -> str:
     return "\n".join(lines) + "\n"
 
 
-def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, reltol: float = 5e-4) -> str:
+def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options: str = SOLVER_OPTIONS[0]) -> str:
     length = run.length
     vdd = conditions.supply()
     piece = length.piece_s
 
-    text = ["* lufdex channel run", conditions.text(), f".option reltol={reltol:g}",
+    text = ["* lufdex channel run", conditions.text(), f".option {options}",
             f".include {netlist}", f".include {CORE}", ""]
     text.append("* SUPPLY AND CONTROLS")
     text.append("* Every run starts from power-up, so the CMFB capacitors start discharged.")
@@ -226,9 +232,6 @@ def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, reltol: 
     return "\n".join(text) + "\n"
 
 
-# A looser reltol than the project's 1e-4 shortens a run by 40 %; on a two-symbol trim run at tt
-# the bins moved by under 1 uV. A run that stops on 'timestep too small' is run again at 1e-4.
-RELTOLS = (5e-4, 1e-4)
 
 
 def simulate(run: Run, conditions: Conditions, netlist: Path, folder: Path, name: str):
@@ -236,11 +239,11 @@ def simulate(run: Run, conditions: Conditions, netlist: Path, folder: Path, name
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{name}.txt"
-    for attempt, reltol in enumerate(RELTOLS):
+    for attempt, options in enumerate(SOLVER_OPTIONS):
         if output.exists():
             output.unlink()
         deck_path = folder / f"{name}.sp"
-        deck_path.write_text(deck(run, conditions, Path(netlist), output, reltol))
+        deck_path.write_text(deck(run, conditions, Path(netlist), output, options))
         log_path = folder / f"{name}.log"
         with open(log_path, "w") as log:
             result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log,
@@ -250,9 +253,9 @@ def simulate(run: Run, conditions: Conditions, netlist: Path, folder: Path, name
         if result.returncode == 0 and not problems:
             return read_waveforms(output)
         stalled = any("timestep too small" in line.lower() for line in problems)
-        if stalled and attempt + 1 < len(RELTOLS):
-            log_path.rename(folder / f"{name}_reltol{reltol:g}.log")
-            print(f"note: {name} stalled at reltol {reltol:g}, run again at {RELTOLS[attempt + 1]:g}",
+        if stalled and attempt + 1 < len(SOLVER_OPTIONS):
+            log_path.rename(folder / f"{name}_attempt{attempt + 1}.log")
+            print(f"note: {name} stalled with {options}, run again with {SOLVER_OPTIONS[attempt + 1]}",
                   file=sys.stderr)
             continue
         raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(problems[:3])}")

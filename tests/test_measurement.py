@@ -14,13 +14,18 @@ def test_pwl_integral_exact():
     assert reference.pwl_integral(times, volts, 0.5, 1.0) == pytest.approx(0.75)
 
 
-def test_single_carrier_bin_has_known_value():
-    # One 50 mV cosine at bin 1: |bin| = A T_u/2 sinc(pi/N), independent of the guard.
-    length = Length(8)
+def _cosine_bins():
+    """Bins of two symbols that each carry one 50 mV cosine at bin 1."""
     signs = np.zeros((2, 3, 2))
     signs[:, 0, 0] = 1.0
     test_frame = frame.build(8, seed=0, symbols=2, signs=signs)
-    bins = reference.bins(test_frame.times, test_frame.volts, length, 1, 2)
+    return reference.bins(test_frame.times, test_frame.volts, Length(8), 1, 2)
+
+
+def test_single_carrier_bin_has_known_value():
+    # One 50 mV cosine at bin 1: |bin| = A T_u/2 sinc(pi/N), independent of the guard.
+    length = Length(8)
+    bins = _cosine_bins()
     expected = 0.05 * length.useful_s / 2 * np.sinc(1 / 8)
     assert abs(bins[1]) == pytest.approx(expected, rel=2e-3)
     assert abs(bins[1]) != pytest.approx(2 * expected, rel=0.1)
@@ -39,10 +44,7 @@ def test_other_carriers_do_not_leak_into_bin_one():
 def test_guard_turns_into_a_phase():
     # The half-piece of the coefficient hold leads by pi/N, the 10 ns guard takes 2 pi 10 ns / T_u back.
     length = Length(8)
-    signs = np.zeros((2, 3, 2))
-    signs[:, 0, 0] = 1.0
-    test_frame = frame.build(8, seed=0, symbols=2, signs=signs)
-    value = reference.bins(test_frame.times, test_frame.volts, length, 1, 2)[1]
+    value = _cosine_bins()[1]
     expected = 2 * np.pi * (length.piece_s / 2 - GUARD_S) / length.useful_s
     assert np.angle(value) == pytest.approx(expected, abs=2e-3)
     assert np.angle(value) != pytest.approx(-expected, abs=2e-3)
@@ -204,3 +206,34 @@ def test_garbled_frame_file_fails(tmp_path):
     path.write_text("* points 8 symbols 1 seed 1\n0 0\n1e-9\n")
     with pytest.raises(ValueError):
         frame.read(path)
+
+
+# CHANNEL DECK
+
+def test_sequencer_vectors_release_reset_before_p0():
+    run = channel.Run(Length(8), symbols=1)
+    rows = [line.split() for line in channel.sequencer_vectors(run).splitlines()[1:]]
+    release = next(float(row[0]) for row in rows if row[2] == "1s")
+    assert run.p0_edge_s - Length(8).piece_s / 2 < release < run.p0_edge_s
+    rises = [float(row[0]) for previous, row in zip(rows, rows[1:]) if previous[1] == "0s" and row[1] == "1s"]
+    first_after = min(edge for edge in rises if edge > release)
+    assert first_after == pytest.approx(run.p0_edge_s)
+
+
+def test_bin_bits_reach_the_vectors_msb_first():
+    run = channel.Run(Length(16), k=6, symbols=1)
+    first = channel.sequencer_vectors(run).splitlines()[1].split()
+    assert first[3:] == ["1s", "0s", "1s", "1s", "0s"]
+
+
+def test_trim_codes_change_in_p1(tmp_path):
+    run = channel.Run(Length(8), trim_i=(8, 24), trim_q=(8, 24), symbols=2)
+    text = channel.deck(run, channel.Conditions(".temp 27\n.param vdd=1.2\n"), tmp_path / "cells.spice",
+                        tmp_path / "out.txt")
+    line4 = next(line for line in text.splitlines() if line.startswith("vtrim_i4 "))
+    line3 = next(line for line in text.splitlines() if line.startswith("vtrim_i3 "))
+    change = run.code_change_s(1)
+    assert f"{change:.4e} 0" in line4 and line4.rstrip(")").endswith("1.2")
+    assert line3 == "vtrim_i3 trim_i3 0 pwl(0 1.2)"
+    with pytest.raises(ValueError):
+        channel.Run(Length(8), trim_i=(8,), symbols=2).codes("i")

@@ -21,7 +21,28 @@ bias current halves.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, from `signoff sim` runs of the named bench in this tree
+(`doc/datasheet.rst` has the full table; the whole sign-off run repeats them, and
+`doc/bench_times.rst` records it). Nothing is drawn or extracted yet, and the real-number
+model is not built.
+
+| Row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
+|---|---|---|---|---|---|---|
+| bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 38.8 dB | 35.7 dB | 35.8 dB | ≥ 25 dB | met |
+| bin_sndr_16 | Bin SNDR, 16 points (frame16) | 35.0 dB | | | ≥ 24 dB, stretch | met |
+| offset_trimmed | Offset after trim, worst of 8 (offset) | 0.20 mV | 2.24 mV | 0.82 mV | ≤ 1.0 mV | missed at slow_cold, pending |
+| offset_untrimmed | Offset before trim, worst of 8 (offset) | 4.38 mV | 4.65 mV | 3.96 mV | reported | |
+| ota_phase_margin | OTA phase margin (stability) | 86.4° | 85.8° | 86.9° | ≥ 55° | met |
+| cm_phase_margin | Common-mode loops (stability) | 73.1° | 78.5° | 67.5° | ≥ 55° | met |
+| reset_residual | Residual 40 ns after reset (reset) | 0.0003 % | 0.0045 % | 0.00003 % | ≤ 0.5 % | met |
+| bias_startup | Start-up after the ramp (startup) | 0 µs | 0 µs | 0 µs | ≤ 2 µs | met |
+| power_8 | Power, 8 points (power) | 0.62 mW | | | ≤ 2.2 mW | met |
+| power_16, power_ratio | Power, 16 points, ratio (power) | 0.36 mW, 0.58 | | | ≤ 1.32 mW, ≤ 0.60 | met |
+| model_agreement | Model against transistors | | | | ≤ 0.5 dB | not built, pending |
+| sequencer_bench, sequencer_reset, flow_* | Sequencer bench, reset test, flow | | | | | not built, pending |
+
+`signoff run signoff/lufdex.toml` ends in SIGNOFF OPEN: every failure is listed in
+`signoff/pending` with its reason.
 
 ## Use
 
