@@ -96,9 +96,10 @@ that brings each through zero is interpolated, and one more run checks it.
 Figures
 -------
 
-Every figure below comes from the schematic (no layout exists yet), from ``signoff sim`` runs of
-the named bench in this tree. The whole sign-off run repeats them at every corner that a row
-names; ``doc/bench_times.rst`` records that run.
+Every figure below comes from the schematic (no layout exists yet), in the whole sign-off run of
+commit 6406744 made by ``.ci/run`` in a clean clone, whose run times are in
+``doc/bench_times.rst``. The plots come from a ``signoff sim`` run of frame8 at tt on the same
+circuit, which gave the same SNDR to the last printed digit.
 
 .. list-table::
    :header-rows: 1

@@ -21,9 +21,9 @@ bias current halves.
 
 ## Results
 
-All figures come from the schematic, from `signoff sim` runs of the named bench in this tree
-(`doc/datasheet.rst` has the full table; the whole sign-off run repeats them, and
-`doc/bench_times.rst` records it). Nothing is drawn or extracted yet, and the real-number
+All figures come from the schematic, in the whole sign-off run of commit 6406744 made by
+`.ci/run` in a clean clone (`doc/bench_times.rst` records its run times, and
+`doc/datasheet.rst` has more figures). Nothing is drawn or extracted yet, and the real-number
 model is not built.
 
 | Row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
@@ -51,7 +51,7 @@ shim, Icarus Verilog, Yosys and the IHP SG13G2 kit under `PDK_ROOT`. `signoff` i
 project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN`
 means that every failure is on the list in `signoff/pending`.
 
-Run the main job, the 8-point frame at the typical corner (about 15 minutes):
+Run the main job, the 8-point frame at the typical corner (about 10 minutes):
 
     make frame8
 
