@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had no part in it, working
-concrete cases by hand. Each finding below changed the plan. A second reading of the plan
-and the specification, also without simulation, found the cases S1 to S4, which we took
-along with the first transistor cut.
+The plan was reviewed before any circuit work, by working concrete cases through it by hand.
+Each finding below changed the plan. A second reading of the plan and the specification, also
+without simulation, found the cases S1 to S4, which we took along with the first transistor
+cut.
 
 "Not yet built" means that the part which covers the case does not exist yet. It is listed
 in ``signoff/pending``.
