@@ -2,7 +2,7 @@ integrator reset from both ends of full scale, both lengths
 .param len=0
 * gmin at 1e-10, as in the power deck: clk edges otherwise risk 'timestep too small'.
 .option gmin=1e-10
-.param piece={50n*(1+len)} nup={6*(1+len)} vd=0.12 edge=100p lag=0.2n
+.param piece={50n*(1+len)} nup={6*(1+len)} vd=0.13 edge=100p lag=0.2n
 .param trel={10.5n + 6*(2-len)*50n + 10*piece}
 .param tr1={trel + nup*piece}
 .param tb={tr1 + 2*piece}
@@ -10,7 +10,8 @@ integrator reset from both ends of full scale, both lengths
 .param tend={tr2 + 60n}
 
 * SUPPLY, CLOCK AND INPUT
-* The coefficient is held at full scale with a DC input until the integrators pass 0.3 V, then
+* The coefficient is held at full scale with a DC input until the integrators pass 0.3 V (at
+* vd = 0.12 V slow_cold stopped at 0.298 V, short of full scale), then
 * reset is asserted and the coefficient goes to zero on the same clock edge, as the sequencer does.
 vdd vdd 0 pwl(0 0 0.3u {vdd})
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})

@@ -145,7 +145,8 @@ circuit, which gave the same SNDR to the last printed digit.
      - 2.12 mV
      - 0.92 mV
      - at most 1.0 mV
-   * - Offset before trim, worst of 8 samples (offset)
+   * - Offset before trim, worst of 8 samples, read in the trim runs at 27 C and 1.2 V at the
+       corner's process (offset)
      - 4.38 mV
      - 4.65 mV
      - 3.96 mV
@@ -156,13 +157,33 @@ circuit, which gave the same SNDR to the last printed digit.
      - 86.9 deg
      - at least 55 deg
    * - Common-mode loops, worst phase margin (stability)
-     - 73.1 deg
+     - 72.5 deg
      - 78.5 deg
      - 67.5 deg
      - at least 55 deg
-   * - Reset residual 40 ns after reset, worst (reset)
+   * - Smallest V_DS - V_DSAT, multiplier (stability)
+     - 0.121 V
+     - 0.132 V
+     - 0.102 V
+     - printed, no row
+   * - Smallest V_DS - V_DSAT, OTA (stability)
+     - 0.006 V
+     - 0.006 V
+     - 0.009 V
+     - printed, no row
+   * - Smallest V_DS - V_DSAT, coefficient generator (stability)
+     - -0.020 V
+     - 0.012 V
+     - -0.049 V
+     - printed, no row
+   * - Smallest V_DS - V_DSAT, bias (stability)
+     - 0.251 V
+     - 0.261 V
+     - 0.189 V
+     - printed, no row
+   * - Reset residual 40 ns after reset, worst (reset, see below)
      - 0.0003 %
-     - 0.0045 %
+     - 0.0048 %
      - 0.00003 %
      - at most 0.5 %
    * - Output reset switch (reset)
@@ -185,6 +206,18 @@ circuit, which gave the same SNDR to the last printed digit.
      -
      -
      - at most 1.32 mW, ratio 0.60
+
+The reset figures come from ``signoff sim`` runs of the reset bench made after that sign-off
+run, once its input was raised to 0.13 V so that every corner starts at or beyond full scale
+(0.32 V at slow_cold). The residual was 0.0045 % at slow_cold in the sign-off run itself.
+
+The V_DS - V_DSAT margins come from the operating point of the stability bench, over the
+tail, input, fold source, fold cascode, sink, quad and load of the multiplier, the tail,
+input, fold source, both cascodes and sink of the OTA, the follower, its source, the replica
+and the string sink of the coefficient generator, and the core and two output mirrors of the
+bias. The negative coefficient-generator margin is the string sink, which runs at about 80 mV
+in weak inversion (-20 mV at tt). The OTA's smallest margin is its PMOS fold source, 23 mV at
+8 points and 6 mV at 16 points at tt, read from the same operating point. Neither has a row yet.
 
 The start-up time is 0 us because the reference is inside its band when each ramp ends. A
 zero from a dead reference is ruled out by the rows ``startup_running_1us`` and

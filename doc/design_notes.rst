@@ -3,7 +3,8 @@ Design notes
 
 These notes keep each failure met while building the first transistor cut, with its cause
 and its fix, and every place where the cut departs from the block plan. Figures name the
-bench and corner that gave them. All of them come from the schematic.
+bench and corner of the ``signoff sim`` run that gave them, on the circuit as it stood at that
+step. All of them come from the schematic.
 
 Departures from the plan
 ------------------------
@@ -112,3 +113,15 @@ Failures and fixes
   reltol 1e-3 stopped at a clk edge. reltol 5e-4 and the trapezoidal method did not cure the
   power run, and gmin raised from 1e-12 to 1e-10 did. The channel runs start at reltol 5e-4
   and fall back to 1e-4, then to gmin 1e-10, when a run stalls.
+- **Stability operating point at slow_cold.** With guesses only for the bias, gmin and source
+  stepping failed and ngspice fell back to a transient search that had not ended after eight
+  minutes. Starting guesses from the tt operating point for the summing nodes, outputs,
+  control nodes, load gates and quad sources bring it through in 31 s (``stability``,
+  slow_cold).
+- **Reset not from full scale.** With a 0.1 V input the integrators reached only 0.25 V at
+  slow_cold before reset (``reset``, slow_cold), and 0.30 V with 0.12 V. The input is now
+  0.13 V, so every corner starts at or beyond full scale.
+- **Follower fingers.** Splitting the 20 um single-finger followers and replica devices of
+  ``lufdex_coeff`` into two 10 um fingers moved V_c down by 8 mV and the quad stand-in's
+  current from 3.73 to 3.13 uA against 3.5 uA (``coeff_dc``, tt). The quad's current is set
+  by the multiplier's own sinks, so only the quad source voltage moves. It was left so.

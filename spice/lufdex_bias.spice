@@ -12,16 +12,19 @@ Cvbn vbn vss 20f                                                                
 
 * START-UP
 * The detector branch draws about 0.1 uA once the core runs; the injector then carries nothing.
-XMSU stu vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; weak pull-up
+XMSU stu vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; weak pull-up, about 0.1 uA
 XMSD stu vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; pulls stu low once vbn rises
 XMSI vbp stu vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; injector into the mirror gate
 
 * LENGTH CONTROL
-xlb len16_b len16 vdd vss sg13g2_inv_1
+xlb len16_b len16 vdd vss sg13g2_inv_1   ; kit buffer pair drives the switch gates
 xlt len16_t len16_b vdd vss sg13g2_inv_1
 
 * OUTPUT MIRRORS
 * Each output is two 5 uA halves; len16 opens the series switch of the second half.
+* Halves are 2u/2u against the 4u/2u core diode, 5 uA each; L = 2 um keeps the ratio with the
+* output anywhere from 0.3 to 0.8 V. The series switches carry the half's DC current and only
+* need to be on hard, so they stay at minimum length.
 XMO1A ib_mi vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMO1B o1 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1 ib_mi len16_t o1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -31,10 +31,10 @@ model is not built.
 | bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 38.8 dB | 35.7 dB | 35.8 dB | ≥ 25 dB | met |
 | bin_sndr_16 | Bin SNDR, 16 points (frame16) | 35.0 dB | | | ≥ 24 dB, stretch | met |
 | offset_trimmed | Offset after trim, worst of 8 (offset) | 0.20 mV | 2.24 mV | 0.82 mV | ≤ 1.0 mV | missed at slow_cold, pending |
-| offset_untrimmed | Offset before trim, worst of 8 (offset) | 4.38 mV | 4.65 mV | 3.96 mV | reported | |
+| offset_untrimmed | Offset before trim, worst of 8, read at 27 C and 1.2 V at the corner's process (offset) | 4.38 mV | 4.65 mV | 3.96 mV | reported | |
 | ota_phase_margin | OTA phase margin (stability) | 86.4° | 85.8° | 86.9° | ≥ 55° | met |
-| cm_phase_margin | Common-mode loops (stability) | 73.1° | 78.5° | 67.5° | ≥ 55° | met |
-| reset_residual | Residual 40 ns after reset (reset) | 0.0003 % | 0.0045 % | 0.00003 % | ≤ 0.5 % | met |
+| cm_phase_margin | Common-mode loops (stability) | 72.5° | 78.5° | 67.5° | ≥ 55° | met |
+| reset_residual | Residual 40 ns after reset (reset, after the sign-off run, from ≥ 0.32 V) | 0.0003 % | 0.0048 % | 0.00003 % | ≤ 0.5 % | met |
 | bias_startup | Start-up after the ramp (startup) | 0 µs | 0 µs | 0 µs | ≤ 2 µs | met |
 | power_8 | Power, 8 points (power) | 0.62 mW | | | ≤ 2.2 mW | met |
 | power_16, power_ratio | Power, 16 points, ratio (power) | 0.36 mW, 0.58 | | | ≤ 1.32 mW, ≤ 0.60 | met |
