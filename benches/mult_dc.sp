@@ -1,4 +1,5 @@
 lufdex_mult DC transfer, gain, trim and headroom at both lengths
+.include ../spice/lufdex_mult.spice
 
 * SUPPLIES AND REFERENCES
 vdd8 vdd8 0 {vdd}

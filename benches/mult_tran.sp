@@ -1,4 +1,5 @@
 lufdex_mult coefficient steps and chop at 8 points
+.include ../spice/lufdex_mult.spice
 
 * SUPPLIES AND REFERENCES
 vdd8 vdd8 0 {vdd}

@@ -1,4 +1,5 @@
 channel loop gains and headroom at both lengths
+.include ../spice/lufdex_mult.spice
 .param len=0
 
 * SUPPLY, INPUT AND STATIC CONTROLS
