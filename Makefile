@@ -4,7 +4,7 @@ LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 SEQ := build/seq
 
-.PHONY: all seq gates cases test check signoff frame8 clean
+.PHONY: all seq gates cases test check signoff frame8 yield8 frame16-corners offset16-sweep clean
 
 all: seq gates
 
@@ -42,6 +42,25 @@ check: test signoff
 
 frame8: all
 	signoff sim signoff/lufdex.toml frame8 --corner tt
+
+# RECORDED SWEEPS
+# Too long for CI. Each writes its table into doc/, failures too.
+JOBS ?= 4
+
+yield8: all
+	signoff sim tools/sweeps.toml frame8 --corner slow_cold -j $(JOBS)
+	$(PYTHON) tools/sweep_table.py build/signoff/lufdex_sweeps.sim.frame8 "8-point frame over mismatch" \
+	  "signoff sim tools/sweeps.toml frame8 --corner slow_cold" doc/sweep_yield8.rst
+
+frame16-corners: all
+	signoff sim signoff/lufdex.toml frame16 --corner slow_cold,fast_hot -j $(JOBS)
+	$(PYTHON) tools/sweep_table.py build/signoff/lufdex.sim.frame16 "16-point frame at the extreme corners" \
+	  "signoff sim signoff/lufdex.toml frame16 --corner slow_cold,fast_hot" doc/sweep_frame16.rst
+
+offset16-sweep: all
+	signoff sim signoff/lufdex.toml offset16 --samples 8 -j $(JOBS)
+	$(PYTHON) tools/sweep_table.py build/signoff/lufdex.sim.offset16 "16-point offset over mismatch" \
+	  "signoff sim signoff/lufdex.toml offset16 --samples 8" doc/sweep_offset16.rst
 
 clean:
 	rm -rf build

@@ -11,7 +11,9 @@ xcvcm vcm 0 cap_cmim w=10u l=10u
 
 * BIAS STAND-INS
 iib8 vdd8 ib8 10u
+iit8 vdd8 it8 1u
 iib16 vdd16 ib16 5u
+iit16 vdd16 it16 0.5u
 
 * COEFFICIENT LINES
 * V_c comes from a replica quad device at the quad's own current, with its
@@ -54,8 +56,8 @@ bt4 tr4 0 v=v(k4)*v(vddref)
 * The ammeter between the summing nodes stands in for the integrator's virtual short.
 vam8 outp8 outn8 0
 vam16 outp16 outn16 0
-x8 inp inn cp8 cn8 chop tr0 tr1 tr2 tr3 tr4 l8 ib8 vcm outp8 outn8 vdd8 0 lufdex_mult
-x16 inp inn cp16 cn16 chop tr0 tr1 tr2 tr3 tr4 l16 ib16 vcm outp16 outn16 vdd16 0 lufdex_mult
+x8 inp inn cp8 cn8 chop tr0 tr1 tr2 tr3 tr4 l8 ib8 it8 vcm outp8 outn8 vdd8 0 lufdex_mult
+x16 inp inn cp16 cn16 chop tr0 tr1 tr2 tr3 tr4 l16 ib16 it16 vcm outp16 outn16 vdd16 0 lufdex_mult
 
 .control
 save i(vdd8) i(vdd16) i(vam8) i(vam16) v(dif) v(vcm) v(vc8) v(ib8) v(vdd8)

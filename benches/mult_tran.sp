@@ -8,6 +8,7 @@ xrtop vddref vcm 0 rppd w=0.5u l=127u b=0
 xrbot vcm 0 0 rppd w=0.5u l=258u b=0
 xcvcm vcm 0 cap_cmim w=10u l=10u
 iib8 vdd8 ib8 10u
+iit8 vdd8 it8 1u
 
 * COEFFICIENT LINES
 * Pieces of 50 ns from 100 ns carry 1, 0.707, 0, -0.383, -0.924, 0.383, -1, 1.
@@ -48,7 +49,7 @@ vt4 tr4 0 {vdd}
 vam8 outp8 outn8 0
 xcip outp8 0 cap_cmim w=36.5u l=36.5u
 xcin outn8 0 cap_cmim w=36.5u l=36.5u
-x8 inp inn cp8 cn8 chop tr0 tr1 tr2 tr3 tr4 l8 ib8 vcm outp8 outn8 vdd8 0 lufdex_mult
+x8 inp inn cp8 cn8 chop tr0 tr1 tr2 tr3 tr4 l8 ib8 it8 vcm outp8 outn8 vdd8 0 lufdex_mult
 
 .control
 save i(vam8) i(vdd8) v(outp8) v(outn8)

@@ -14,13 +14,13 @@ rinn src inn 1k
 vclk clk 0 0
 
 * BIAS AND COEFFICIENTS
-xbias len16 ib_mi ib_mq ib_c ib_oi ib_oq vcm_sum vcm_out vdd 0 lufdex_bias
+xbias len16 ib_mi ib_mq ib_c ib_oi ib_oq it_i it_q vcm_sum vcm_out vdd 0 lufdex_bias
 xcoeff high low low low low low high low low low low low low len16 ib_c ci_p ci_n cq_p cq_n vdd 0 lufdex_coeff
 
 * I PATH, OPENED
 * The multiplier and the integrator are built from their own subcells so that each loop can be
 * opened by a Tian probe (series voltage source vt, shunt current source it) at a gate node.
-xmi_cell inp inn ci_p ci_n low low low low low high len16 ib_mi sip sin cmi glc vdd 0 lufdex_mult_cell
+xmi_cell inp inn ci_p ci_n low low low low low high len16 ib_mi it_i sip sin cmi glc vdd 0 lufdex_mult_cell
 xmi_amp cmi vcm_sum gla ib_mi vdd 0 lufdex_mult_cmamp
 vtm glc gla dc 0 ac 0
 itm 0 gla dc 0 ac 0
@@ -40,7 +40,7 @@ clop op 0 0.5p
 clon on 0 0.5p
 
 * Q PATH, WHOLE
-xmq inp inn cq_p cq_n low low low low low high len16 ib_mq vcm_sum sqp sqn vdd 0 lufdex_mult
+xmq inp inn cq_p cq_n low low low low low high len16 ib_mq it_q vcm_sum sqp sqn vdd 0 lufdex_mult
 xiq sqp sqn oqp oqn clk low len16 ib_oq vcm_out vdd 0 lufdex_integ
 cwqp sqp 0 20f
 cwqn sqn 0 20f

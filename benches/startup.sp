@@ -2,7 +2,7 @@ bias start-up from supply ramps of 1 us and 100 us
 .param v0={vdd} tramp=1u
 vdd vdd 0 pwl(0 {v0} {tramp} {vdd})
 vlen len16 0 0
-xbias len16 ib_mi ib_mq ib_c ib_oi ib_oq vcm_sum vcm_out vdd 0 lufdex_bias
+xbias len16 ib_mi ib_mq ib_c ib_oi ib_oq it_i it_q vcm_sum vcm_out vdd 0 lufdex_bias
 .nodeset v(xbias.vbp)=0.6 v(xbias.vbn)=0.5
 
 * receiving diodes as in the blocks
@@ -12,6 +12,8 @@ XD3 ib_c ib_c 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 vm4 ib_oi d4 0
 XD4 d4 d4 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XD5 ib_oq ib_oq 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XD6 it_i it_i 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD7 it_q it_q 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 save vm4#branch

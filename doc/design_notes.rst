@@ -104,11 +104,6 @@ Failures and fixes
   one sample ended at 1.69 mV after trim (``offset``, tt). The loads now feed the quad drains
   ahead of the swap, so their mismatch is chopped with the quad's: 4.4 mV untrimmed at worst
   and 0.20 mV after trim over the same samples.
-- **Offset drift to slow_cold.** The trimmed offset reaches 2.24 mV at slow_cold over 8
-  samples (``offset``, slow_cold), while tt and fast_hot hold 0.20 and 0.82 mV. The trim
-  unit follows the constant-gm bias, which falls by a third at slow_cold (``bias_dc``), so a
-  share of the correction set at 27 C is lost. This is not fixed yet and is listed in
-  ``signoff/pending``.
 - **'timestep too small' at clk edges.** The gate-level power run and, once, a trim run at
   reltol 1e-3 stopped at a clk edge. reltol 5e-4 and the trapezoidal method did not cure the
   power run, and gmin raised from 1e-12 to 1e-10 did. The channel runs start at reltol 5e-4
@@ -125,3 +120,51 @@ Failures and fixes
   ``lufdex_coeff`` into two 10 um fingers moved V_c down by 8 mV and the quad stand-in's
   current from 3.73 to 3.13 uA against 3.5 uA (``coeff_dc``, tt). The quad's current is set
   by the multiplier's own sinks, so only the quad source voltage moves. It was left so.
+
+Offset over corners
+-------------------
+
+The first cut missed the trimmed offset at slow_cold (2.24 mV worst of 8 samples, commit
+78df512). We traced it with channel runs from the mismatch header of slow_cold sample 2 and
+fast_hot sample 2, input shorted, one trim code a symbol (16, 16, 16, 8, 24) and a bin-1
+carrier for the gain, once at 27 C and 1.2 V and once at the corner's own temperature and
+supply. The runs are kept in these notes because they set the fix. All of them are schematic
+runs of the circuit of commit fb4977e unless a line says otherwise.
+
+- **The step did not follow the offset.** At ss the step fell from 0.459 to 0.349 mV a code
+  (-24 %) from 27 C, 1.2 V to -20 C, 1.14 V, while the offset at mid-code stayed within
+  0.04 mV (-1.73 and -1.69 mV in Q) and the gain within 0.5 %. At ff the step rose by 41 % to
+  85 C, 1.26 V, the offset by 14 to 26 % and the gain fell by 6 %. The constant-gm current,
+  which fed the DAC, moves by -19 % and +28 % between the same conditions at tt, ss and ff
+  (DC runs of lufdex_bias). A code picked at 27 C therefore left a share of the untrimmed
+  offset in proportion to that mismatch, 1.1 mV on a 4.7 mV sample.
+- **Where the offset comes from.** With mismatch in one block at a time (mm_ok = 0 on every
+  other device, ss sample 2 at 27 C, code 16), the integrator OTA gave +1.25 and -0.67 mV
+  (I and Q), the multiplier cell -0.27 and +0.13 mV, and the bias, the coefficient
+  generator, the multiplier's common-mode amplifier and the integrator's switches and CMFB
+  under 0.01 mV each. Each run is one draw of its own, so the shares need not add up. The
+  multiplier's differential output resistance at the summing nodes is 190 to 230 kohm (DC,
+  ss, both supplies), about half of it the two 224 kohm sense resistors, so the OTA's offset
+  voltage drives a current through it that hardly moves with temperature.
+- **Fix: a trim reference with the offset's law.** The trim unit now comes from a degenerated
+  PMOS pair in lufdex_bias driven by vdd/9 between two taps of the summing-node divider, with
+  each PMOS in its own well. Its current difference, about 2 (vdd/9 - dV_SG)/R on an rppd,
+  moves by -8 % and +9 % between the same conditions (against -19 % and +28 %), and reaches
+  each multiplier as a new port ``it``. In the same channel runs on the new circuit, the step
+  moves by -12 % at ss and +20 % at ff, the offset at mid-code by -3 to +2 % and +3 to +9 %.
+  The remaining drift comes from the supply (the taps are a supply fraction) and from the
+  DAC's own mirror chain. This changes the plan, so it went through a review of its own
+  (``doc/design_review.rst``, third table).
+- **The DAC reference was still settling in symbol 0.** The corner run reads a shorted
+  symbol 0, a carrier, and a shorted symbol 2. With the old DAC reference, slow_cold sample 2
+  read 0.89 mV between symbols 0 and 2 at code 8. At power-up the PMOS gate capacitance lifts
+  the DAC's reference line du towards vdd, and 90 nA had to pull about 1 pF down by 0.23 V,
+  so du came within 1 mV of its final value only 1.6 us after the start of the ramp (DC-fed
+  transient of lufdex_bias and the cell, ss, -20 C, 1.14 V), after symbol 0 had integrated.
+  The units and the diode are now 2 um long instead of 4 um and the diode carries 32 units
+  instead of 16, from a stack of five NMOS fingers instead of ten: du settles by 0.6 us at
+  both lengths in the same run. The readiness figure (``offset.settle_mv``, row
+  ``offset_ready``) is now at most 0.011 mV over the first four slow_cold samples.
+- **Result.** Over the first four slow_cold samples the trimmed offset is 0.09 to 0.48 mV
+  (``offset``, slow_cold, schematic, uncommitted circuit of this change); the full runs at
+  every corner are in the datasheet.

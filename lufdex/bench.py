@@ -53,53 +53,55 @@ def frame_bench(points: int):
     _figure("gain_per_us", abs(gain) * 1e-6)
 
 
-def offset_bench():
-    header, netlist, folder = _environment()
-    length = Length(8)
+def _offset_mv(value: complex, gain: float, length: Length) -> float:
+    return 1e3 * metrics.worst_magnitude([metrics.input_offset_v(value.real, gain, length.useful_s),
+                                          metrics.input_offset_v(value.imag, gain, length.useful_s)])
 
-    result = trim.run_trim(length, header, netlist, folder, with_gain=True)
-    untrimmed = trim.mid_scale_bin(result.bins)
-    untrimmed_mv = 1e3 * metrics.worst_magnitude([
-        metrics.input_offset_v(untrimmed.real, result.gain, length.useful_s),
-        metrics.input_offset_v(untrimmed.imag, result.gain, length.useful_s)])
+
+def offset_bench(points: int):
+    header, netlist, folder = _environment()
+    length = Length(points)
+    result = trim.run_trim(length, header, netlist, folder, check=False)
 
     # BIN AT THE CORNER
-    # Symbol 0 is shorted and gives the offset; symbol 1 carries the carrier that refers it to the input.
-    test_frame = frame.single_carrier(8, silent=1)
+    # At 8 points: shorted, one bin-1 carrier for the gain, shorted again, and shorted at bin 2
+    # with the bin-1 code. Symbol 0 is the first after the reset cycles, and symbol 2 shows
+    # whether it had settled. At 16 points: shorted, then the carrier.
+    if points == 8:
+        bins, carrier = (1, 1, 1, 2), 1
+    else:
+        bins, carrier = (1, 1), 1
+    test_frame = frame.carrier_at(points, len(bins), carrier)
     conditions = channel.Conditions(header)
-    run = channel.Run(length, trim_i=result.code_i, trim_q=result.code_q, frame=test_frame, symbols=2)
+    run = channel.Run(length, k=bins, trim_i=result.code_i, trim_q=result.code_q, frame=test_frame,
+                      symbols=len(bins))
     waves = channel.simulate(run, conditions, netlist, folder, "offset_corner")
-    bins, _ = channel.read_bins(waves, length, 2, conditions.supply())
-    gain = trim.carrier_gain(bins, test_frame, 0, 1)
-    trimmed_mv = 1e3 * metrics.worst_magnitude([
-        metrics.input_offset_v(bins[0].real, gain, length.useful_s),
-        metrics.input_offset_v(bins[0].imag, gain, length.useful_s)])
+    values, _ = channel.read_bins(waves, length, len(bins), conditions.supply())
+    gain = trim.carrier_gain(values, test_frame, 0, carrier)
 
-    # BIN 2 WITH THE BIN-1 CODE
-    # The quad's offset depends on the coefficient magnitude, which at bin 2 moves in step
-    # with the piece; chopping in mid-piece is what cancels it there.
-    run = channel.Run(length, k=2, trim_i=result.code_i, trim_q=result.code_q, symbols=1)
-    waves = channel.simulate(run, conditions, netlist, folder, "offset_bin2")
-    bins2, _ = channel.read_bins(waves, length, 1, conditions.supply())
-    bin2_mv = 1e3 * metrics.worst_magnitude([
-        metrics.input_offset_v(bins2[0].real, gain, length.useful_s),
-        metrics.input_offset_v(bins2[0].imag, gain, length.useful_s)])
-
+    # The untrimmed bin comes from the trim run at 27 C and 1.2 V, and is referred to the input
+    # through the gain at the corner.
     _figure("trim_code_i", result.code_i)
     _figure("trim_code_q", result.code_q)
-    _figure("untrimmed_mv", untrimmed_mv)
-    _figure("trimmed_mv", trimmed_mv)
-    _figure("trimmed_bin2_mv", bin2_mv)
+    _figure("untrimmed_mv", _offset_mv(trim.mid_scale_bin(result.bins), gain, length))
+    if points == 8:
+        _figure("trimmed_mv", max(_offset_mv(values[0], gain, length), _offset_mv(values[2], gain, length)))
+        _figure("settle_mv", _offset_mv(values[0] - values[2], gain, length))
+        _figure("trimmed_bin2_mv", _offset_mv(values[3], gain, length))
+    else:
+        _figure("trimmed_mv", _offset_mv(values[0], gain, length))
     _figure("gain_per_us", gain * 1e-6)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lufdex.bench")
-    parser.add_argument("bench", choices=["frame8", "frame16", "offset"])
+    parser.add_argument("bench", choices=["frame8", "frame16", "offset", "offset16"])
     args = parser.parse_args(argv)
     try:
         if args.bench == "offset":
-            offset_bench()
+            offset_bench(8)
+        elif args.bench == "offset16":
+            offset_bench(16)
         else:
             frame_bench(int(args.bench[5:]))
     except (channel.SimulationError, ValueError, OSError) as error:

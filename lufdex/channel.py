@@ -33,10 +33,12 @@ _FATAL = re.compile(
 )
 
 
-# A looser reltol than the project's 1e-4 shortens a run by 40 %; on a two-symbol trim run at tt
-# the bins moved by under 1 uV. A run that stops on 'timestep too small' at a clk edge is run
-# again at 1e-4, and then with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin).
-SOLVER_OPTIONS = ("reltol=5e-4", "reltol=1e-4", "reltol=1e-4 gmin=1e-10")
+# The channel runs take reltol 1e-3, not the project's 1e-4: on a two-symbol run at tt this took
+# 19 % fewer Newton iterations than reltol 5e-4 and moved the shorted bin by 0.2 uV and the
+# carrier's bin by under 0.01 %. reltol 2e-3 with vntol 10 uV saved 31 %, but stopped on
+# 'timestep too small' at a clk edge in two of eight slow_cold offset runs. A run that stops so
+# is run again at 1e-4, and then with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin).
+SOLVER_OPTIONS = ("reltol=1e-3", "reltol=1e-4", "reltol=1e-4 gmin=1e-10")
 
 
 class SimulationError(RuntimeError):
@@ -79,10 +81,10 @@ class Conditions:
 
 @dataclass
 class Run:
-    """One channel run. A trim code is one value, or one value a symbol, loaded during P1."""
+    """One channel run. A trim code or a bin is one value, or one value a symbol, loaded during P1."""
 
     length: Length
-    k: int = 1
+    k: int | tuple = 1
     trim_i: int | tuple = 16
     trim_q: int | tuple = 16
     frame: Frame | None = None          # None shorts the input
@@ -103,14 +105,21 @@ class Run:
 
     def codes(self, side: str) -> tuple:
         value = self.trim_i if side == "i" else self.trim_q
-        codes = (value,) * self.symbols if isinstance(value, int) else tuple(value)
-        if len(codes) != self.symbols:
-            raise ValueError("one trim code per symbol is needed")
-        return codes
+        return _per_symbol(value, self.symbols, "trim code")
+
+    def bins(self) -> tuple:
+        return _per_symbol(self.k, self.symbols, "bin")
 
     def code_change_s(self, symbol: int) -> float:
         """Codes for a symbol are loaded at the start of its P1, while the integrators reset."""
         return self.p0_edge_s + symbol * self.length.symbol_s + self.length.piece_s
+
+
+def _per_symbol(value, symbols: int, what: str) -> tuple:
+    values = (value,) * symbols if isinstance(value, int) else tuple(value)
+    if len(values) != symbols:
+        raise ValueError(f"one {what} per symbol is needed")
+    return values
 
 
 def _bits(code: int, width: int):
@@ -133,22 +142,34 @@ def sequencer_vectors(run: Run) -> str:
     """clk, rst_n, len16 and bin as digital vectors, clk switching at the analog clock's 50 % points."""
     piece = run.length.piece_s
     release = run.p0_edge_s - piece / 4  # mid clock-low, clear of both edges
-    static = f"{'1s' if run.length.len16 else '0s'} " + " ".join(
-        "1s" if bit else "0s" for bit in reversed(_bits(run.k, 4)))
+    bins = run.bins()
+
+    def static(k):
+        return f"{'1s' if run.length.len16 else '0s'} " + " ".join(
+            "1s" if bit else "0s" for bit in reversed(_bits(k, 4)))
+
+    # A new bin is applied a quarter into P1, between the clock edges, while the integrators
+    # reset; the phase restarts at the first useful piece.
     events = [(release, "rst", 1)]
+    for symbol in range(1, run.symbols):
+        if bins[symbol] != bins[symbol - 1]:
+            events.append((run.code_change_s(symbol) + piece / 4, "bin", bins[symbol]))
     edge, level = CLOCK_DELAY_S + EDGE_S / 2, 1
     while edge < run.stop_s + piece:
         events.append((edge, "clk", level))
         edge += piece / 2
         level ^= 1
-    lines = ["* time clk rst_n len16 bin3 bin2 bin1 bin0", f"0 0s 0s {static}"]
+    lines = ["* time clk rst_n len16 bin3 bin2 bin1 bin0", f"0 0s 0s {static(bins[0])}"]
     clock = reset = 0
+    k = bins[0]
     for time, kind, value in sorted(events):
         if kind == "clk":
             clock = value
-        else:
+        elif kind == "rst":
             reset = value
-        lines.append(f"{time:.6e} {clock}s {reset}s {static}")
+        else:
+            k = value
+        lines.append(f"{time:.6e} {clock}s {reset}s {static(k)}")
     return "\n".join(lines) + "\n"
 
 

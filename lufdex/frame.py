@@ -110,3 +110,12 @@ def single_carrier(points: int, silent: int) -> Frame:
     signs = np.zeros((silent + 1, len(CARRIER_BINS), 2))
     signs[silent, 0, 0] = 1.0
     return build(points, seed=0, symbols=silent + 1, signs=signs)
+
+
+def carrier_at(points: int, symbols: int, carrier: int) -> Frame:
+    """`symbols` symbols of nothing but one, `carrier`, with a 50 mV cosine at bin 1."""
+    if not 0 <= carrier < symbols:
+        raise ValueError("the carrier symbol is outside the frame")
+    signs = np.zeros((symbols, len(CARRIER_BINS), 2))
+    signs[carrier, 0, 0] = 1.0
+    return build(points, seed=0, symbols=symbols, signs=signs)

@@ -18,8 +18,7 @@ class TrimResult:
     code_i: int
     code_q: int
     bins: dict            # code -> complex offset bin (V) read at the valid instant
-    check: complex        # bin with the chosen codes
-    gain: float | None    # output volts per volt-second, where a carrier symbol was run
+    check: complex | None # bin with the chosen codes, where the check run was made
 
 
 def interpolate_code(code_a: int, value_a: float, code_b: int, value_b: float) -> int:
@@ -48,27 +47,22 @@ def carrier_gain(bins, test_frame: frame.Frame, silent: int, carrier: int) -> fl
     return abs(bins[carrier] - bins[silent]) / abs(ideal[carrier])
 
 
-def run_trim(length: Length, header: str, netlist, folder, with_gain=False, k=1, prefix="trim") -> TrimResult:
-    """Codes A and B on two shorted symbols of one run, then a check run with the chosen codes.
-
-    With with_gain, a third symbol carries one bin-1 cosine at code B, for the gain at 27 C.
-    """
+def run_trim(length: Length, header: str, netlist, folder, check=True, k=1, prefix="trim") -> TrimResult:
+    """Codes A and B on two shorted symbols of one run, then, with check, a run with the chosen codes."""
     conditions = channel.Conditions(header, temp=TRIM_TEMP_C, vdd=TRIM_VDD_V)
     vdd = conditions.supply()
-    symbols = 3 if with_gain else 2
-    codes = CODES + ((CODES[1],) if with_gain else ())
-    test_frame = frame.single_carrier(length.points, silent=2) if with_gain else None
 
-    run = channel.Run(length, k=k, trim_i=codes, trim_q=codes, frame=test_frame, symbols=symbols)
+    run = channel.Run(length, k=k, trim_i=CODES, trim_q=CODES, symbols=2)
     waves = channel.simulate(run, conditions, netlist, folder, f"{prefix}_codes")
-    values, _ = channel.read_bins(waves, length, symbols, vdd)
+    values, _ = channel.read_bins(waves, length, 2, vdd)
     bins = {CODES[0]: values[0], CODES[1]: values[1]}
-    gain = carrier_gain(values, test_frame, 1, 2) if with_gain else None
 
     code_i = interpolate_code(CODES[0], bins[CODES[0]].real, CODES[1], bins[CODES[1]].real)
     code_q = interpolate_code(CODES[0], bins[CODES[0]].imag, CODES[1], bins[CODES[1]].imag)
+    if not check:
+        return TrimResult(code_i, code_q, bins, None)
 
     run = channel.Run(length, k=k, trim_i=code_i, trim_q=code_q, symbols=1)
     waves = channel.simulate(run, conditions, netlist, folder, f"{prefix}_check")
-    check, _ = channel.read_bins(waves, length, 1, vdd)
-    return TrimResult(code_i, code_q, bins, check[0], gain)
+    values, _ = channel.read_bins(waves, length, 1, vdd)
+    return TrimResult(code_i, code_q, bins, values[0])

@@ -1,4 +1,4 @@
-.subckt lufdex_bias len16 ib_mi ib_mq ib_c ib_oi ib_oq vcm_sum vcm_out vdd vss
+.subckt lufdex_bias len16 ib_mi ib_mq ib_c ib_oi ib_oq it_i it_q vcm_sum vcm_out vdd vss
 
 * BETA-MULTIPLIER CORE
 * About 10 uA a branch with gm set by the rppd, so the bias tracks 1/R over the corners.
@@ -72,5 +72,32 @@ XRO11 t10 t11 vss rppd w=0.5u l=50u b=0
 XRO12 t11 t12 vss rppd w=0.5u l=50u b=0
 XRO13 t12 vss vss rppd w=0.5u l=50u b=0
 XCO vcm_out vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF, takes the CMFB sampling kicks of both integrators
+
+* TRIM REFERENCE
+* The offset that the trim cancels is mostly the OTA's offset voltage across the multiplier's
+* output resistance, which hardly moves with temperature, while the constant-gm current falls
+* by a fifth from 27 C to -20 C. The trim unit therefore comes from a degenerated PMOS pair
+* driven by vdd/9 between two divider taps: its current difference is about vdd/(9 R), flat
+* but for the rppd's temperature coefficient. Each PMOS sits in its own well with its bulk on
+* its source, so body effect does not take a share of the tap difference.
+XMR1 da s8 ra ra sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u      ; 6 uA at balance, weak inversion
+XMR2 db s7 rb rb sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u      ; 4 uA
+XMRT1 ra vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; 5 uA tails, as the output halves
+XMRT2 rb vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRR ra rb vss rppd w=0.5u l=228u b=0                                                      ; 1 uA from 133 mV less the pair's 14 mV
+XMRB db db vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.85p ad=0.68p ps=8.4u pd=6.72u        ; 1 uA a finger
+XMRBM da db vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.85p ad=0.68p ps=8.4u pd=6.72u
+* The diode on da takes what the pair's low-gate side carries beyond the other side's current.
+XMRA da da vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.51p ad=0.34p ps=5.36u pd=3.36u       ; 2 uA
+XMRAM dx da vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.51p ad=0.34p ps=5.36u pd=3.36u
+XMRX dx dx vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=0.85p ad=0.68p ps=8.4u pd=6.72u         ; 0.5 uA a finger
+XMTI1A it_i dx vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTI1B ti1 dx vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTS1 it_i len16_t ti1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTI2A it_q dx vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTI2B ti2 dx vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTS2 it_q len16_t ti2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cit1 it_i vss 60f                                                                           ; wire to the multipliers
+Cit2 it_q vss 60f
 
 .ends lufdex_bias

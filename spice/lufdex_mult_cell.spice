@@ -1,4 +1,4 @@
-.subckt lufdex_mult_cell inp inn cp cn chop trim0 trim1 trim2 trim3 trim4 len16 ib outp outn cm gl vdd vss
+.subckt lufdex_mult_cell inp inn cp cn chop trim0 trim1 trim2 trim3 trim4 len16 ib it outp outn cm gl vdd vss
 
 * BIAS
 XMB0 ib ib vss vss sg13_lv_nmos w=10u l=1u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u $ 1 uA per 1u finger, the NMOS mirror unit
@@ -77,26 +77,26 @@ XRS2 outn cm vss rppd w=0.5u l=430u b=0
 CWGL gl vss 20f $ wire
 
 * TRIM DAC REFERENCE
-* Ten NMOS unit fingers in series give about 90 nA from ib and keep the
-* mirror ratio at both lengths with little drain-voltage error.
-XMD0 dk1 ib vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD1 dk2 ib dk1 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD2 dk3 ib dk2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD3 dk4 ib dk3 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD4 dk5 ib dk4 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD5 dk6 ib dk5 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD6 dk7 ib dk6 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD7 dk8 ib dk7 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD8 dk9 ib dk8 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD9 du ib dk9 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMDU du du vdd vdd sg13_lv_pmos w=8u l=4u ng=16 as=1.53p ad=1.36p ps=15.12u pd=13.44u $ 16 unit fingers
+* it is the flat trim reference from the bias, 1 uA at 8 points. Five NMOS unit fingers in
+* series give about 170 nA from it and keep the mirror ratio at both lengths with little
+* drain-voltage error.
+* The reference line du must settle within the reset cycles after power-up, when the PMOS
+* gate capacitance first lifts it towards vdd. Its time constant is C n U_T / I, so the
+* units are 2 um long rather than 4 um and the diode carries 32 units rather than 16.
+XMDI it it vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA, the density of XMB0
+XMD0 dk1 it vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD1 dk2 it dk1 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2 dk3 it dk2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD3 dk4 it dk3 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD4 du it dk4 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDU du du vdd vdd sg13_lv_pmos w=8u l=2u ng=32 as=1.445p ad=1.36p ps=20.06u pd=18.88u $ 32 unit fingers
 
 * TRIM DAC UNITS
-XMU0 u0 du vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one finger, about 6 nA, PMOS for its low drain-voltage error
-XMU1 u1 du vdd vdd sg13_lv_pmos w=1u l=4u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u
-XMU2 u2 du vdd vdd sg13_lv_pmos w=2u l=4u ng=4 as=0.51p ad=0.34p ps=5.04u pd=3.36u
-XMU3 u3 du vdd vdd sg13_lv_pmos w=4u l=4u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u
-XMU4 u4 du vdd vdd sg13_lv_pmos w=8u l=4u ng=16 as=1.53p ad=1.36p ps=15.12u pd=13.44u
+XMU0 u0 du vdd vdd sg13_lv_pmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ one finger, about 5 nA, PMOS for its low drain-voltage error
+XMU1 u1 du vdd vdd sg13_lv_pmos w=0.5u l=2u ng=2 as=0.17p ad=0.085p ps=2.36u pd=1.18u
+XMU2 u2 du vdd vdd sg13_lv_pmos w=1u l=2u ng=4 as=0.255p ad=0.17p ps=3.54u pd=2.36u
+XMU3 u3 du vdd vdd sg13_lv_pmos w=2u l=2u ng=8 as=0.425p ad=0.34p ps=5.9u pd=4.72u
+XMU4 u4 du vdd vdd sg13_lv_pmos w=4u l=2u ng=16 as=0.765p ad=0.68p ps=10.62u pd=9.44u
 CWDU du vss 20f $ wire
 
 * TRIM DAC STEERING

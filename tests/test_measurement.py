@@ -237,3 +237,27 @@ def test_trim_codes_change_in_p1(tmp_path):
     assert line3 == "vtrim_i3 trim_i3 0 pwl(0 1.2)"
     with pytest.raises(ValueError):
         channel.Run(Length(8), trim_i=(8,), symbols=2).codes("i")
+
+
+def test_bin_changes_between_clock_edges_in_p1():
+    length = Length(8)
+    run = channel.Run(length, k=(1, 2, 2, 1), symbols=4)
+    rows = [line.split() for line in channel.sequencer_vectors(run).splitlines()[1:]]
+    changes = [(float(row[0]), row[4:]) for previous, row in zip(rows, rows[1:]) if previous[4:] != row[4:]]
+    assert [bits for _, bits in changes] == [["0s", "0s", "1s", "0s"], ["0s", "0s", "0s", "1s"]]
+    expected = [run.code_change_s(1) + length.piece_s / 4, run.code_change_s(3) + length.piece_s / 4]
+    assert [time for time, _ in changes] == pytest.approx(expected)
+    edges = [float(row[0]) for previous, row in zip(rows, rows[1:]) if previous[1] != row[1]]
+    assert min(abs(edge - time) for edge in edges for time in expected) >= length.piece_s / 4 - 1e-12
+    with pytest.raises(ValueError):
+        channel.Run(length, k=(1, 2), symbols=3).bins()
+
+
+def test_carrier_at_fills_one_symbol_only():
+    test_frame = frame.carrier_at(8, 4, 1)
+    bins = reference.bins(test_frame.times, test_frame.volts, Length(8), 1, 4)
+    expected = 0.05 * Length(8).useful_s / 2 * np.sinc(1 / 8)
+    assert abs(bins[1]) == pytest.approx(expected, rel=2e-3)
+    assert np.all(np.abs(bins[[0, 2, 3]]) < 1e-6 * expected)
+    with pytest.raises(ValueError):
+        frame.carrier_at(8, 4, 4)
