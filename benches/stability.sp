@@ -47,6 +47,35 @@ cwqn sqn 0 20f
 cloqp oqp 0 0.5p
 cloqn oqn 0 0.5p
 
+* MULTIPLIER REPLICAS
+* Copies of the Q multiplier's probed devices (tail, input, fold source, fold cascode, sink,
+* quad and load), each held at the cell's own terminal voltages by ideal sources, give the
+* V_DSAT of the headroom margins. Their sizes must follow lufdex_mult_cell.
+XRMT1 rmt1_d rmt1_g 0 0 sg13_lv_nmos w=9u l=1u ng=9 as=1.7p ad=1.7p ps=13.4u pd=13.4u
+ermt1_d rmt1_d 0 xmq.xcell.tp 0 1
+ermt1_g rmt1_g 0 ib_mq 0 1
+XRM1 rm1_d rm1_g rm1_s 0 sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+erm1_d rm1_d 0 xmq.xcell.fp 0 1
+erm1_g rm1_g 0 inp 0 1
+erm1_s rm1_s 0 xmq.xcell.tp 0 1
+XRMF1 rmf1_d rmf1_g vdd vdd sg13_lv_pmos w=34u l=1u ng=17 as=6.12p ad=6.12p ps=42.12u pd=42.12u
+ermf1_d rmf1_d 0 xmq.xcell.fp 0 1
+ermf1_g rmf1_g 0 xmq.xcell.pb 0 1
+XRMK1 rmk1_d rmk1_g rmk1_s rmk1_s sg13_lv_pmos w=8u l=0.5u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
+ermk1_d rmk1_d 0 xmq.xcell.sp 0 1
+ermk1_g rmk1_g 0 xmq.xcell.pc 0 1
+ermk1_s rmk1_s 0 xmq.xcell.fp 0 1
+XRMS1 rms1_d rms1_g 0 0 sg13_lv_nmos w=16u l=1u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u
+erms1_d rms1_d 0 xmq.xcell.sp 0 1
+erms1_g rms1_g 0 ib_mq 0 1
+XRQ1 rq1_d rq1_g rq1_s 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+erq1_d rq1_d 0 xmq.xcell.qa 0 1
+erq1_g rq1_g 0 cq_p 0 1
+erq1_s rq1_s 0 xmq.xcell.sp 0 1
+XRML1 rml1_d rml1_g vdd vdd sg13_lv_pmos w=14u l=1u ng=7 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+erml1_d rml1_d 0 xmq.xcell.qa 0 1
+erml1_g rml1_g 0 xmq.gl 0 1
+
 * OPERATING-POINT AIDS
 * An integrator has no DC operating point of its own, and the stopped switched-capacitor loop
 * leaves its control node floating. 10 Mohm across each C_I sets the differential (its pole is
@@ -78,14 +107,16 @@ foreach len 0 1
 
   * HEADROOM
   op
+  * The multiplier's margins are net voltages against V_DSAT of the replica devices at the
+  * same bias, because an extracted cell renumbers its devices and a device probe would fail.
   let m_mult = vector(7)
-  let m_mult[0] = @n.xmq.xcell.xmt1.nsg13_lv_nmos[vds] - @n.xmq.xcell.xmt1.nsg13_lv_nmos[vdss]
-  let m_mult[1] = @n.xmq.xcell.xm1.nsg13_lv_nmos[vds] - @n.xmq.xcell.xm1.nsg13_lv_nmos[vdss]
-  let m_mult[2] = @n.xmq.xcell.xmf1.nsg13_lv_pmos[vds] - @n.xmq.xcell.xmf1.nsg13_lv_pmos[vdss]
-  let m_mult[3] = @n.xmq.xcell.xmk1.nsg13_lv_pmos[vds] - @n.xmq.xcell.xmk1.nsg13_lv_pmos[vdss]
-  let m_mult[4] = @n.xmq.xcell.xms1.nsg13_lv_nmos[vds] - @n.xmq.xcell.xms1.nsg13_lv_nmos[vdss]
-  let m_mult[5] = @n.xmq.xcell.xq1.nsg13_lv_nmos[vds] - @n.xmq.xcell.xq1.nsg13_lv_nmos[vdss]
-  let m_mult[6] = @n.xmq.xcell.xml1.nsg13_lv_pmos[vds] - @n.xmq.xcell.xml1.nsg13_lv_pmos[vdss]
+  let m_mult[0] = v(xmq.xcell.tp) - @n.xrmt1.nsg13_lv_nmos[vdss]
+  let m_mult[1] = v(xmq.xcell.fp) - v(xmq.xcell.tp) - @n.xrm1.nsg13_lv_nmos[vdss]
+  let m_mult[2] = v(vdd) - v(xmq.xcell.fp) - @n.xrmf1.nsg13_lv_pmos[vdss]
+  let m_mult[3] = v(xmq.xcell.fp) - v(xmq.xcell.sp) - @n.xrmk1.nsg13_lv_pmos[vdss]
+  let m_mult[4] = v(xmq.xcell.sp) - @n.xrms1.nsg13_lv_nmos[vdss]
+  let m_mult[5] = v(xmq.xcell.qa) - v(xmq.xcell.sp) - @n.xrq1.nsg13_lv_nmos[vdss]
+  let m_mult[6] = v(vdd) - v(xmq.xcell.qa) - @n.xrml1.nsg13_lv_pmos[vdss]
   let m_ota = vector(6)
   let m_ota[0] = @n.xiq.xamplifier.xmt.nsg13_lv_nmos[vds] - @n.xiq.xamplifier.xmt.nsg13_lv_nmos[vdss]
   let m_ota[1] = @n.xiq.xamplifier.xm1.nsg13_lv_nmos[vds] - @n.xiq.xamplifier.xm1.nsg13_lv_nmos[vdss]
@@ -202,7 +233,7 @@ foreach len 0 1
       echo "sum_cm_pm_deg = $&pm"
       echo "sum_cm_ugf_mhz = $&ugf_mhz"
     end
-    wrdata /tmp/stab_{$len}_{$loop}.txt g p
+    wrdata stab_{$len}_{$loop}.txt g p
   end
 end
 .endc
