@@ -1,4 +1,4 @@
-bias start-up from supply ramps of 1 us and 100 us
+bias start-up from supply ramps of 1 us and 100 us and from the dead state
 .param v0={vdd} tramp=1u vbn0=0 vbp0=0
 vdd vdd 0 pwl(0 {v0} {tramp} {vdd})
 vlen len16 0 0
