@@ -4,7 +4,7 @@ LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 SEQ := build/seq
 
-.PHONY: all seq gates cases test check signoff frame8 clean
+.PHONY: all seq gates cases requirements test check signoff frame8 crossings no-injector clean
 
 all: seq gates
 
@@ -28,6 +28,15 @@ $(SEQ)/lufdex_seq.json: rtl/lufdex_seq.sv
 $(SEQ)/lufdex_seq_gates.spice: $(SEQ)/lufdex_seq.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< lufdex_seq $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
 
+# PYTHON PACKAGES
+# The stamp is remade only when requirements.txt changes, so the check costs nothing once done.
+requirements: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
+
 # TEST FRAMES
 cases:
 	$(PYTHON) -m lufdex.make_cases
@@ -38,10 +47,17 @@ test:
 signoff: all
 	signoff run signoff/lufdex.toml
 
-check: test signoff
+check: requirements test signoff
 
-frame8: all
+frame8: requirements all
 	signoff sim signoff/lufdex.toml frame8 --corner tt
+
+# RUNS OUTSIDE CI
+crossings: all
+	$(PYTHON) tools/corner_runs.py crossings
+
+no-injector: all
+	$(PYTHON) tools/corner_runs.py no-injector
 
 clean:
 	rm -rf build
