@@ -18,10 +18,7 @@ PROCESSES = 2
 # CROSSINGS
 # tt runs first as the reference. Every other corner lies inside the specification's supply
 # and temperature range but outside the three locked corners.
-HOT_LOW = ("85 C and 1.14 V, because at the locked corners the hot end gave the smallest "
-           "headroom margins and the lowest common-mode margin, and the low supply leaves the "
-           "least headroom")
-SKEWED = "res and cap typical, at 1.14 V, where headroom binds"
+SKEWED = "skewed process, typical passives"
 CROSSINGS = [
     {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "rc": "typ",
      "note": "the locked typical corner, for reference"},
@@ -32,9 +29,9 @@ CROSSINGS = [
     {"name": "ff_cold_1v26", "process": "ff", "vdd": 1.26, "temp": -20, "rc": "bcs",
      "note": "the fast corner's process and passives at the cold end"},
     {"name": "ss_bcs_hot_1v14", "process": "ss", "vdd": 1.14, "temp": 85, "rc": "bcs",
-     "note": "slow transistors against fast passives, at " + HOT_LOW},
+     "note": "slow transistors against fast passives"},
     {"name": "ff_wcs_hot_1v14", "process": "ff", "vdd": 1.14, "temp": 85, "rc": "wcs",
-     "note": "fast transistors against slow passives, at " + HOT_LOW},
+     "note": "fast transistors against slow passives"},
     {"name": "sf_cold_1v14", "process": "sf", "vdd": 1.14, "temp": -20, "rc": "typ", "note": SKEWED},
     {"name": "sf_hot_1v14", "process": "sf", "vdd": 1.14, "temp": 85, "rc": "typ", "note": SKEWED},
     {"name": "fs_cold_1v14", "process": "fs", "vdd": 1.14, "temp": -20, "rc": "typ", "note": SKEWED},
@@ -67,7 +64,7 @@ EXTRA_ROWS = [
     ("integ_cm_phase_margin", "integ_ac.cm_pm_deg", "min", 55, "deg"),
 ]
 
-SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
+FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 ROW = re.compile(r"^row (\S+), ([^:]*): (.*)$")
 
 
@@ -78,7 +75,7 @@ def git(*arguments):
 
 def write_config():
     lines = ['include = "signoff/lufdex.toml"', ""]
-    for corner in CROSSINGS[1:]:
+    for corner in CROSSINGS[1:]:  # tt is locked already
         lines += ["[[corner]]", f'name = "{corner["name"]}"', f'process = "{corner["process"]}"',
                   f'vdd = {corner["vdd"]}', f'temp = {corner["temp"]}']
         if corner["rc"] != "typ":
@@ -93,22 +90,34 @@ def write_config():
 
 
 def parse(output, bench, corner):
-    figures, rows, netlist, other = {}, {}, "", []
+    rows, netlist, other = {}, "", []
     for line in output.splitlines():
         line = line.strip()
-        summary = SUMMARY.match(line)
         row = ROW.match(line)
         if row:
             rows[row.group(1)] = {"status": row.group(2), "detail": row.group(3)}
-        elif summary and summary.group(1) == bench and summary.group(2) == corner:
-            for item in summary.group(3).split(", "):
-                name, _, value = item.partition("=")
-                figures[name] = value
         elif line.startswith("Not a sign-off."):
             netlist = "extracted" if "xtracted" in line else "schematic"
-        elif line:
+        elif line and not line.startswith(f"{bench} {corner}: "):
             other.append(line)
-    return figures, rows, netlist, other
+    return rows, netlist, other
+
+
+# signoff's own summary line leaves out figures past the first thirty or so, so the shown
+# figures are read from the run's log, least and greatest of every value printed.
+def figures_of(log, names):
+    values = {}
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match and match.group(1) in names:
+                values.setdefault(match.group(1), []).append(float(match.group(2)))
+    shown = {}
+    for name in names:
+        if name in values:
+            least, greatest = min(values[name]), max(values[name])
+            shown[name] = f"{least:.5g}" if least == greatest else f"{least:.5g}..{greatest:.5g}"
+    return shown
 
 
 def run_one(bench, corner):
@@ -116,7 +125,9 @@ def run_one(bench, corner):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (WORK / f"{bench}.{corner}.out").write_text(output)
-    figures, rows, netlist, other = parse(output, bench, corner)
+    rows, netlist, other = parse(output, bench, corner)
+    log = ROOT / "build" / "signoff" / f"{CONFIG.stem}.sim.{bench}" / "spec" / bench / corner / "run.log"
+    figures = figures_of(log, BENCHES[bench])
 
     # signoff exits non-zero on a missed row too, which is a result, not a failed run.
     reasons = []
@@ -126,20 +137,30 @@ def run_one(bench, corner):
     missing = [name for name in BENCHES[bench] if name not in figures]
     if missing:
         reasons.append("no value for " + ", ".join(missing))
-    for name, row in rows.items():
+    for row in rows.values():
         if row["status"].startswith("not measured"):
-            reasons.append(f"{name}: {row['detail']}")
+            reasons.append(row["detail"])
     if reasons and other:
         reasons.append(" / ".join(other[-3:]))
     return {"bench": bench, "corner": corner, "ran": not reasons, "reasons": reasons,
-            "figures": {name: figures[name] for name in BENCHES[bench] if name in figures},
-            "rows": rows, "netlist": netlist}
+            "figures": figures, "rows": rows, "netlist": netlist}
 
 
-def run_all():
+def circuit_commit():
+    return git("log", "-1", "--format=%h", "--", "spice", "benches", "signoff")
+
+
+def run_all(selection):
     write_config()
-    queue = list(BENCHES)
+    queue = [bench for bench in BENCHES if not selection or bench in selection]
     results = []
+    if selection:
+        if not RESULTS.is_file():
+            raise SystemExit("error: a bench selection needs the results of a whole run to merge into")
+        earlier = json.loads(RESULTS.read_text())
+        if earlier["commit"] != circuit_commit() or earlier["changed"]:
+            raise SystemExit("error: the earlier results are of another circuit; run every bench")
+        results = [result for result in earlier["results"] if result["bench"] not in selection]
     lock = threading.Lock()
 
     # One lane runs every corner of a bench in turn, because signoff empties a bench's run
@@ -164,7 +185,7 @@ def run_all():
         thread.join()
 
     changed = git("status", "--porcelain", "--", "spice", "benches", "signoff")
-    record = {"commit": git("rev-parse", "--short", "HEAD"), "date": date.today().isoformat(),
+    record = {"commit": circuit_commit(), "date": date.today().isoformat(),
               "changed": changed.splitlines(), "results": results}
     RESULTS.write_text(json.dumps(record, indent=1))
     return record
@@ -183,16 +204,43 @@ def rows_text(result):
     return "; ".join(parts)
 
 
-def misses(record):
-    found = []
-    for result in record["results"]:
-        for name, row in sorted(result["rows"].items()):
+def reason_text(result):
+    unique = []
+    for reason in result["reasons"]:
+        reason = re.sub(r"^(\S+: )?\d+ of \d+ runs gave no value: at \S+, ", "", reason)
+        reason = re.sub(r"; see build/\S+$", "", reason)
+        if reason not in unique:
+            unique.append(reason)
+    plain = [reason for reason in unique
+             if not reason.startswith(("signoff exited", "no value for"))]
+    return "; ".join(plain or unique)
+
+
+def ordered(results):
+    corners = {corner["name"]: index for index, corner in enumerate(CROSSINGS)}
+    benches = {bench: index for index, bench in enumerate(
+        ["bias_dc", "coeff_dc", "mult_dc", "integ_ac", "stability", "reset", "startup"])}
+    return sorted(results, key=lambda result: (corners[result["corner"]], benches[result["bench"]]))
+
+
+def miss_lines(record):
+    missed, failed = {}, []
+    for result in ordered(record["results"]):
+        for name, row in result["rows"].items():
             if row["status"].startswith("missed"):
-                found.append((result["corner"], result["bench"], name, row["detail"]))
+                worst, _, rest = row["detail"].partition(" (")
+                number, _, unit = worst.partition(" ")
+                limit = rest.split(")")[0] + (f" {unit}" if unit else "")
+                worst = f"{float(number):.3g}" + (f" {unit}" if unit else "")
+                entry = missed.setdefault(name, {"bench": result["bench"], "limit": limit, "at": []})
+                entry["at"].append(f"{result['corner']} ({worst})")
         if not result["ran"]:
-            found.append((result["corner"], result["bench"], "run", "; ".join(result["reasons"])))
-    order = {corner["name"]: index for index, corner in enumerate(CROSSINGS)}
-    return sorted(found, key=lambda entry: (order.get(entry[0], 99), entry[1], entry[2]))
+            failed.append(f"- {result['bench']} at {result['corner']}: {cell(reason_text(result))}")
+    lines = []
+    for name, entry in missed.items():
+        lines.append(f"- {name} ({entry['bench']}, {entry['limit']}) was missed at "
+                     + ", ".join(entry["at"]) + ".")
+    return lines, failed
 
 
 def write_doc(record):
@@ -205,56 +253,58 @@ def write_doc(record):
         "Crossed corners", "===============", "",
         "The locked corners pair slow transistors with the cold end and the low supply, and fast "
         "transistors with the hot end and the high supply. The specification allows any supply "
-        "from 1.14 to 1.26 V at any temperature from -20 to 85 C, and the passives and the two "
-        "transistor types of the kit vary apart. We run the shortest bench of each block, and "
-        "the short channel benches, once at each crossing below. These runs are outside CI and "
-        "gate nothing.", "",
+        "from 1.14 to 1.26 V at any temperature from -20 to 85 C, and the kit's passives and its "
+        "two transistor types vary apart. We run the shortest bench of each block, and the short "
+        "channel benches, once at each crossing below. These runs are outside CI and gate "
+        "nothing.", "",
         f"Every figure here comes from the {kind}, from ``signoff sim`` runs of the circuit of "
         f"commit {record['commit']}{state}, made on {record['date']}. The crossings are extra "
-        "corners of a configuration that the script writes into the build folder. It includes "
-        "the sign-off configuration, so the benches, cells and kit corner libraries are the "
-        "sign-off's own.", "",
+        "corners of a configuration that the script writes into the build folder. That "
+        "configuration includes the sign-off configuration, so the benches, the cells and the "
+        "kit's corner libraries are those of the sign-off.", "",
         "Corners", "-------", "",
         ".. list-table::", "   :header-rows: 1", "",
         "   * - Corner", "     - Process", "     - Supply", "     - Temperature",
-        "     - res, cap", "     - Choice",
+        "     - res, cap", "     - Crossing",
     ]
     for corner in CROSSINGS:
         lines += [f"   * - {corner['name']}", f"     - {corner['process']}",
                   f"     - {corner['vdd']} V", f"     - {corner['temp']} C",
-                  f"     - {corner['rc']}", f"     - {corner['note'][0].upper() + corner['note'][1:]}"]
+                  f"     - {corner['rc']}", f"     - {corner['note']}"]
     lines += [
-        "", "Rows", "----", "",
+        "",
+        "We run the two crossings of passives against transistors at 85 C and 1.14 V. At the "
+        "locked corners the hot end gave the smallest headroom in the multiplier, the "
+        "coefficient generator and the bias, and the lowest common-mode phase margin "
+        "(stability at fast_hot, in the datasheet), and the low supply leaves the least "
+        "headroom. The skewed processes run with typical passives at 1.14 V, where headroom "
+        "binds, at both ends of the temperature range.", "",
+        "Rows", "----", "",
         "signoff judges every figure against the locked rows that apply at every corner "
         "(phase margins at least 55 deg, reset residual at most 0.5 %, start-up at most 2 us "
-        "with both ramps settled) and against rows of our own for these runs: every "
-        "headroom_*_v at least 0.05 V, and the integrator bench's own phase margins at least "
-        "55 deg. A figure shows the least and greatest value that the bench printed "
-        "(both lengths, both loops or both ramps). dead_time_us and settled_dead come from the "
-        "start from the dead state and have no row.", "",
+        "with both ramps settled). It also judges rows of our own, which hold only for these "
+        "runs: every ``headroom_*_v`` figure at least 0.05 V, and the integrator bench's own phase margins "
+        "at least 55 deg. A figure shows the least and the greatest value that the bench "
+        "printed, over both lengths, both loops or both ramps. dead_time_us and settled_dead "
+        "come from the start from the dead state and have no row.", "",
         "Results", "-------", "",
         ".. list-table::", "   :header-rows: 1", "",
         "   * - Corner", "     - Bench", "     - Run", "     - Figures", "     - Rows",
     ]
-    order = {corner["name"]: index for index, corner in enumerate(CROSSINGS)}
-    bench_order = {bench: index for index, bench in enumerate(
-        ["bias_dc", "coeff_dc", "mult_dc", "integ_ac", "stability", "reset", "startup"])}
-    for result in sorted(record["results"],
-                         key=lambda entry: (order[entry["corner"]], bench_order[entry["bench"]])):
-        run = "ran" if result["ran"] else "failed: " + "; ".join(result["reasons"])
+    for result in ordered(record["results"]):
+        run = "ran" if result["ran"] else "failed: " + reason_text(result)
         figures = ", ".join(f"{name} {value}" for name, value in result["figures"].items())
         lines += [f"   * - {result['corner']}", f"     - {result['bench']}", f"     - {cell(run)}",
                   f"     - {cell(figures)}", f"     - {cell(rows_text(result))}"]
-    found = misses(record)
+
+    missed, failed = miss_lines(record)
     lines += ["", "Misses", "------", ""]
-    if found:
-        lines.append("These rows were missed, or the run failed:")
-        lines.append("")
-        for corner, bench, name, detail in found:
-            lines.append(f"- {corner}, {bench}, {name}: {cell(detail)}")
-    else:
-        lines.append("Every run finished and every row was met.")
-    lines.append("")
+    if not missed and not failed:
+        lines += ["Every run finished and every row was met.", ""]
+    if missed:
+        lines += ["Rows missed, with the worst value at each corner:", "", *missed, ""]
+    if failed:
+        lines += ["Runs that failed or did not finish, with signoff's reason:", "", *failed, ""]
     DOC.write_text("\n".join(lines))
 
 
@@ -278,7 +328,8 @@ def no_injector():
                                "--corner", corner], cwd=ROOT, capture_output=True, text=True)
         output = done.stdout + done.stderr
         (NO_INJECTOR / f"startup.{corner}.out").write_text(output)
-        figures, _, _, _ = parse(output, "startup", corner)
+        log = ROOT / "build" / "signoff" / f"{config.stem}.sim.startup" / "spec" / "startup" / corner / "run.log"
+        figures = figures_of(log, BENCHES["startup"])
         shown = ", ".join(f"{name} = {figures.get(name, 'missing')}" for name in BENCHES["startup"])
         print(f"{corner}: {shown}", flush=True)
         failed |= done.returncode != 0 or "dead_time_us" not in figures
@@ -289,9 +340,12 @@ def no_injector():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("command", choices=["crossings", "table", "no-injector"])
-    command = parser.parse_args().command
+    parser.add_argument("--bench", action="append", choices=list(BENCHES),
+                        help="run these benches again and keep the others' results")
+    arguments = parser.parse_args()
+    command = arguments.command
     if command == "crossings":
-        write_doc(run_all())
+        write_doc(run_all(arguments.bench or []))
     elif command == "table":
         if not RESULTS.is_file():
             raise SystemExit(f"error: {RESULTS.relative_to(ROOT)} is missing; run the crossings first")
