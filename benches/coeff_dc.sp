@@ -39,7 +39,7 @@ xq0_cq_n qd_cq_n cq_n qs 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.
 xq1_cq_n qd_cq_n cq_n qs 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
-save ci_p ci_n cq_p cq_n xc.vc xc.rep_source ib i(vvdd) i(vqd_ci_p) i(vqd_ci_n)
+save ci_p ci_n cq_p cq_n xc.vc xc.rep_source xc.lo0 xc.level ib i(vvdd) i(vqd_ci_p) i(vqd_ci_n)
 tran 0.1n 2200n
 let di = v(ci_p) - v(ci_n)
 let dq = v(cq_p) - v(cq_n)
@@ -94,6 +94,10 @@ meas tran dqs40 find dq at=2199n
 meas tran vc8 find v(xc.vc) at=1299n
 meas tran vc16 find v(xc.vc) at=2199n
 meas tran vib8 find v(ib) at=1299n
+meas tran foot8 find v(xc.lo0) at=1299n
+meas tran foot16 find v(xc.lo0) at=2199n
+meas tran level8 find v(xc.level) at=1299n
+meas tran level16 find v(xc.level) at=2199n
 meas tran vsrc8 find v(xc.rep_source) at=1299n
 meas tran iq8 find i(vqd_ci_p) at=1299n
 meas tran iqn8 find i(vqd_ci_n) at=1299n
@@ -143,6 +147,10 @@ let cm_vc_mv = 1000*(mean(cm) - vc8)
 let iquad_ua = -1e6*(iq8 + iqn8)/4
 let vib_v = vib8
 let vsrc_v = vsrc8
+let foot_v = foot8
+let foot16_v = foot16
+let level_v = level8
+let level16_v = level16
 let idd8_ua = -1e6*idd8
 let idd16_ua = -1e6*idd16
 echo "vc_v = $&vc_v"
@@ -163,6 +171,10 @@ echo "cm_vc_mv = $&cm_vc_mv"
 echo "iquad_ua = $&iquad_ua"
 echo "vsrc_v = $&vsrc_v"
 echo "vib_v = $&vib_v"
+echo "foot_v = $&foot_v"
+echo "foot16_v = $&foot16_v"
+echo "level_v = $&level_v"
+echo "level16_v = $&level16_v"
 echo "idd8_ua = $&idd8_ua"
 echo "idd16_ua = $&idd16_ua"
 .endc

@@ -6,19 +6,19 @@
 * 1.004 times ideal at 0.383, 0.707 and 0.924), so the taps sit that much lower. The 16-point
 * expansion is larger (up to 1.068) and cannot be corrected by the same taps.
 .param tap924=0.9203 tap707=0.6986 tap383=0.3766
-.param half_string=5.33k   ; centre to end tap, a = 60 mV at the string current of tt
+.param half_string=10.2k   ; centre to end tap, a = 60 mV at the string current of tt
 .param sheet=260 contacts=70   ; rppd ohms a square, and both end contacts of a 1 um strip
 
 * BIAS
-XMB0 ib ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u   ; 10 uA in
-XMB1 pbias ib vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XMB0 ib ib vss vss sg13_lv_nmos w=16u l=2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u   ; 10 uA in, 0.63 uA a finger, sparse enough for XMK0 at 0.25 V
+XMB1 pbias ib vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u
 XMB2 pbias pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u   ; about 0.5 uA a finger, the unit of every source below
 Cwire_pbias pbias vss 30f   ; bias line to the sources, estimated
 
 * STRING FEED
 * The string current must not follow len16, because it sets the full scale. The second leg restores it at 16 points.
-XMS0 hi0 pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u
-XMS1 feed16 pbias vdd vdd sg13_lv_pmos w=9u l=2u ng=9 as=1.7p ad=1.7p ps=13.4u pd=13.4u   ; one finger short, as at 16 points the longer drain lift adds 5%
+XMS0 hi0 pbias vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u   ; 3 uA, so the foot injection stays small
+XMS1 feed16 pbias vdd vdd sg13_lv_pmos w=5u l=2.3u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u   ; longer, as the drain lift at 16 points adds 7 %
 XMS2 hi0 len16_n feed16 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * STRING
@@ -30,7 +30,7 @@ XR4 mid lo3 vss rppd w=1u l={(tap383*half_string-contacts)/sheet*1e-6} b=0
 XR5 lo3 lo2 vss rppd w=1u l={((tap707-tap383)*half_string-contacts)/sheet*1e-6} b=0
 XR6 lo2 lo1 vss rppd w=1u l={((tap924-tap707)*half_string-contacts)/sheet*1e-6} b=0
 XR7 lo1 lo0 vss rppd w=1u l={((1-tap924)*half_string-contacts)/sheet*1e-6} b=0
-XCmid mid vss cap_cmim w=20u l=20u   ; 0.6 pF, holds the taps against switch kick and sets the level loop's dominant pole
+XCmid mid vss cap_cmim w=20u l=20u   ; 0.6 pF, holds the taps against switch kick
 * Every tap is decoupled, so that the follower gate charge moved at a swap does not pull it for long.
 XChi0 hi0 vss cap_cmim w=10u l=10u
 XChi1 hi1 vss cap_cmim w=10u l=10u
@@ -52,25 +52,32 @@ Cwire_lo2 lo2 vss 10f
 Cwire_lo1 lo1 vss 10f
 Cwire_lo0 lo0 vss 10f
 
-* STRING SINK
-* The sink copies the replica current, so the string settles where the replica carries 3.5 uA.
-XMK0 lo0 sink_gate vss vss sg13_lv_nmos w=16u l=1u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u   ; weak inversion, so 80 mV of drain is enough
-XMK1 sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=1u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u   ; 2:1 rather than 10:7, as the sink drain sits 0.2 V lower
+* STRING FOOT
+* The foot of the string sits only 50 to 180 mV above ground over the corners, too low for a
+* current sink to stay saturated. It is a resistor instead, lifted by current that the level
+* loop injects from vdd.
+XRF lo0 vss vss rppd w=1u l=69u b=0   ; 18 kOhm, 54 mV from the string current alone
+XMX0 lo0 level vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u   ; injector, 2.4 uA at tt
 
 * REPLICA
 XMR0 vc pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=20 as=3.74p ad=3.4p ps=29.48u pd=26.8u
 XMR1 vss mid vc vc sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.4u pd=20.7u   ; copy of a line follower
 XMR2 rep_drain vc rep_source vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; copy of a quad device
-XRR0 vdd rep_source vss rppd w=0.5u l=162u b=0   ; 84 kOhm
-XRR1 rep_source vss vss rppd w=0.5u l=32.4u b=0   ; 17 kOhm, 0.2 V from the supply and 49 mV from the replica current
-XMR3 rep_drain rep_drain vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
-XMR4 sink_gate rep_drain vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
-* At 16 points the sink reference doubles and the replica current halves. The spare 1.75 uA keeps
-* the replica source at 0.25 V.
-XMR5 sense16 rep_drain vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
-XMR6 sink_gate len16_n sense16 vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMR7 spare16 pbias vdd vdd sg13_lv_pmos w=7u l=2u ng=7 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-XMR8 rep_source len16_n spare16 vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR3 rep_drain rep_drain vdd vdd sg13_lv_pmos w=22u l=1u ng=11 as=4.08p ad=4.08p ps=28.08u pd=28.08u   ; holds the replica drain near the quad drains
+* The replica current leaves through a sink of its own, so the divider carries almost none of it
+* and needs little current.
+XMK0 rep_source ib vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u   ; 3.6 uA, the quad's current, halves with ib
+XRR0 vdd rep_source vss rppd w=0.5u l=620u b=0   ; 320 kOhm
+XRR1 rep_source vss vss rppd w=0.5u l=160u b=0   ; 83 kOhm, 0.2 vdd
+
+* LEVEL LOOP
+* A copy of the replica current meets a fixed sink on the level node. When the replica runs
+* high, level rises, the injector lifts the foot less, and the string and V_c fall.
+XMR4 level rep_drain vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u   ; 4/11 of the replica current
+XMK1 sink_drain ib vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+XMK2 level pbias sink_drain vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode on the PMOS bias line, keeps XMK1 near the diode's drain voltage
+XCY level vdd cap_cmim w=16u l=16u   ; 0.4 pF, the loop's dominant pole
+Cwire_level level vss 10f
 
 * I SELECT
 XDI0N en_i0_n sel_i0 vdd vss sg13g2_inv_1

@@ -10,28 +10,31 @@ xfeedback sump sumn outp outn rst len16 vdd vss lufdex_integ_feedback
 .subckt lufdex_integ_ota inp inn outp outn control ib vdd vss
 
 * BIAS
-xmb ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA, also the CMFB reference
-xmt tail ib vss vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ 4x, about 50 uA at its higher V_DS
-xmbp biasp ib vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpd biasp biasp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmbc cascp ib vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpc cascp cascp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak diode, 0.2 V over the cascode V_SG
-xmpn cascn biasp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmnc cascn cascn vss vss sg13_lv_nmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak diode, 0.2 V over the cascode V_GS
+* The cascode gates come from diodes that follow their cascodes over the corners and both
+* lengths. The PMOS diode is short and narrow and the NMOS one is at half the cascode length,
+* so that the threshold steps of short devices give most of the offset at a modest overdrive.
+xmb ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 10 uA, also the CMFB reference
+xmt tail ib vss vss sg13_lv_nmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u $ 4x, about 55 uA at its higher V_DS
+xmbp biasp ib vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmpd biasp biasp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xmbc cascp ib vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmpc cascp cascp vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fold sources at 0.20 to 0.29 V
+xmpn cascn biasp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xmnc cascn cascn vss vss sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.24u pd=2.24u $ sinks at 0.19 to 0.29 V
 
 * INPUT PAIR
 xm1 foldp inp tail vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ weak inversion for gm per uA
 xm2 foldn inn tail vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
 * FOLDED CASCODE
-xmp1 foldp biasp vdd vdd sg13_lv_pmos w=36u l=1u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u $ 40 uA, V_SD 0.2 V
-xmp2 foldn biasp vdd vdd sg13_lv_pmos w=36u l=1u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u
-xmc1 outp cascp foldp vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u $ 14 uA, fold pole far above the UGF
-xmc2 outn cascp foldn vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
-xmn1 outp cascn sinkp vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmn2 outn cascn sinkn vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xms1 sinkp control vss vss sg13_lv_nmos w=5.6u l=1u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u $ density of xmb at the fold surplus
-xms2 sinkn control vss vss sg13_lv_nmos w=5.6u l=1u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
+xmp1 foldp biasp vdd vdd sg13_lv_pmos w=72u l=1u ng=8 as=24.48p ad=24.48p ps=149.4u pd=149.4u $ 44 uA, wide for a low V_DSAT and matching
+xmp2 foldn biasp vdd vdd sg13_lv_pmos w=72u l=1u ng=8 as=24.48p ad=24.48p ps=149.4u pd=149.4u
+xmc1 outp cascp foldp vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u $ 16 uA, fold pole far above the UGF
+xmc2 outn cascp foldn vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
+xmn1 outp cascn sinkp vss sg13_lv_nmos w=36u l=1u ng=6 as=12.24p ad=12.24p ps=76.08u pd=76.08u $ long for a low threshold, which leaves room for the output swing
+xmn2 outn cascn sinkn vss sg13_lv_nmos w=36u l=1u ng=6 as=12.24p ad=12.24p ps=76.08u pd=76.08u
+xms1 sinkp control vss vss sg13_lv_nmos w=11.2u l=1u ng=2 as=3.808p ad=3.808p ps=23.76u pd=23.76u $ density of xmb at the fold surplus
+xms2 sinkn control vss vss sg13_lv_nmos w=11.2u l=1u ng=2 as=3.808p ad=3.808p ps=23.76u pd=23.76u
 
 cwire control vss 10f $ wire from the CMFB
 .ends lufdex_integ_ota
