@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit work, by working concrete cases through it by hand.
 Each finding below changed the plan. A second reading of the plan and the specification, also
 without simulation, found the cases S1 to S4, which we took along with the first transistor
-cut.
+cut. A review of the first cut found the cases V1 to V5, and the change of the trim reference
+that followed was reviewed on its own (cases T1 and on).
 
 "Not yet built" means that the part which covers the case does not exist yet. It is listed
 in ``signoff/pending``.
@@ -151,3 +152,54 @@ Second review
        clock and after every len16 change.
      - Every channel run starts from a supply ramp, with discharged CMFB capacitors and
        exactly that number of cycles; ``integ_cmfb`` prints the cycles the CMFB needs.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At slow_cold the channel was still settling when symbol 0 was read after the 16
+       reset cycles: the trim DAC's reference line du came within 1 mV of its final value
+       only 1.6 us after the start of the supply ramp, so the trim and the offset at the
+       corner read a channel that was not settled (0.89 mV between symbols 0 and 2 on one
+       sample).
+     - high
+     - The DAC's units and diode are 2 um long instead of 4 um and the diode carries 32
+       units from a stack of five fingers, so du settles in 0.6 us at both lengths. The 16
+       reset cycles stand.
+     - ``offset`` reads a shorted symbol 0 and a shorted symbol 2 at the trimmed code at
+       every corner over 8 samples, and the row ``offset_ready`` bounds their difference at
+       0.1 mV.
+   * - V2
+     - The stability deck wrote its loop-gain files into the machine's temporary folder,
+       where the three corner runs overwrote each other.
+     - low
+     - The files are written into the run folder.
+     - ``stability``.
+   * - V3
+     - Nothing showed that the start-up branch works: every supply ramp started the core
+       without it.
+     - medium
+     - A run from the dead state (vbn at 0 V, vbp at vdd, supply up, uic) at every corner,
+       and the same with the injector removed outside CI.
+     - ``startup`` prints ``dead_time_us``; ``make no-injector`` and
+       ``doc/design_notes.rst``.
+   * - V4
+     - On a fresh machine ``make check`` stopped at 'No module named pytest'.
+     - low
+     - A make target installs requirements.txt and is a prerequisite of ``check`` and
+       ``frame8``.
+     - ``.ci/run`` in a clean clone.
+   * - V5
+     - power_ratio was 0.580 against 0.60, a 3 % margin.
+     - medium
+     - The share that does not halve at 16 points was reduced (see the design notes).
+     - ``power`` at tt.
