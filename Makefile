@@ -2,11 +2,14 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SEQ := build/seq
+LAYOUT := build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all seq gates cases test check signoff frame8 clean
+.PHONY: all seq gates layout layout-png cases test check signoff frame8 clean
 
-all: seq gates
+all: seq gates layout
 
 # SEQUENCER FOR d_cosim
 seq: $(SEQ)/lufdex_seq.vvp
@@ -28,6 +31,22 @@ $(SEQ)/lufdex_seq.json: rtl/lufdex_seq.sv
 $(SEQ)/lufdex_seq_gates.spice: $(SEQ)/lufdex_seq.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< lufdex_seq $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
 
+# DRAWN MULTIPLIER CELL
+# Magic leaves EXTBlock off the rppd bodies, so tools/extblock.py adds it to the GDS that
+# signoff reads.
+layout: $(LAYOUT)/lufdex_mult_cell.gds
+
+$(LAYOUT)/lufdex_mult_cell.gds: layout/lufdex_mult_cell.tcl tools/extblock.py
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/lufdex_mult_cell_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lufdex_mult_cell.tcl </dev/null >$(LAYOUT)/magic.log 2>&1
+	$(PYTHON_EXE) tools/extblock.py $(LAYOUT)/lufdex_mult_cell_magic.gds $@
+
+# The committed picture doc/lufdex_mult_layout.png is this target's output: the built GDS
+# drawn with the kit's KLayout layer colours, all levels of hierarchy shown.
+layout-png: $(LAYOUT)/lufdex_mult_cell.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< doc/lufdex_mult_layout.png
+
 # TEST FRAMES
 cases:
 	$(PYTHON) -m lufdex.make_cases
@@ -36,7 +55,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/lufdex.toml
+	status=0; for config in signoff/lufdex.toml signoff/lufdex_mult.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

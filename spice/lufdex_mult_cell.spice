@@ -10,8 +10,6 @@ XRC1 pb pm vss rppd w=0.5u l=385u b=0 $ 200k, about 0.4 V at 2 uA
 XRC2 pm pc vss rppd w=0.5u l=385u b=0
 XMCS1 pm len16n pc vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCS2 pm len16p pc vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-CWPB pb vss 20f $ wire
-CWPC pc vss 20f $ wire
 
 * LENGTH SELECT
 XILEN1 len16n len16 vdd vss sg13g2_inv_1
@@ -36,18 +34,12 @@ XMK1 sp pc fp fp sg13_lv_pmos w=8u l=0.5u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.
 XMK2 sn pc fn fn sg13_lv_pmos w=8u l=0.5u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
 XMS1 sp ib vss vss sg13_lv_nmos w=16u l=1u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ cascode current plus 7 uA for the quad pair
 XMS2 sn ib vss vss sg13_lv_nmos w=16u l=1u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u
-CWFP fp vss 30f $ wire
-CWFN fn vss 30f $ wire
-CWSP sp vss 30f $ wire
-CWSN sn vss 30f $ wire
 
 * QUAD
 XQ1 qa cp sp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fixed, replicated in lufdex_coeff
 XQ2 qb cn sp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XQ3 qb cp sn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XQ4 qa cn sn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-CWQA qa vss 20f $ wire
-CWQB qb vss 20f $ wire
 
 * CHOP SWAP
 XICH1 chopn chop vdd vss sg13g2_inv_1
@@ -60,21 +52,16 @@ XSW5 qa chopp outn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XSW6 qa chopn outn vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSW7 qb chopp outp vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSW8 qb chopn outp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-CWCN chopn vss 10f $ wire
-CWCP chopp vss 10f $ wire
 
 * LOADS
 * The loads feed the quad drains ahead of the chop swap, so their mismatch is chopped with the
 * quad's. After the swap it was the largest untrimmed offset (up to 9 mV over 8 samples).
 XML1 qa gl vdd vdd sg13_lv_pmos w=14u l=1u ng=7 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ 7 uA at balance
 XML2 qb gl vdd vdd sg13_lv_pmos w=14u l=1u ng=7 as=2.72p ad=2.72p ps=18.72u pd=18.72u
-CWOP outp vss 30f $ wire
-CWON outn vss 30f $ wire
 
 * COMMON-MODE LOOP
 XRS1 outp cm vss rppd w=0.5u l=430u b=0 $ 224k, stays above 200k at the low sheet-resistance corner
 XRS2 outn cm vss rppd w=0.5u l=430u b=0
-CWGL gl vss 20f $ wire
 
 * TRIM DAC REFERENCE
 * Ten NMOS unit fingers in series give about 90 nA from ib and keep the
@@ -97,7 +84,6 @@ XMU1 u1 du vdd vdd sg13_lv_pmos w=1u l=4u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.6
 XMU2 u2 du vdd vdd sg13_lv_pmos w=2u l=4u ng=4 as=0.51p ad=0.34p ps=5.04u pd=3.36u
 XMU3 u3 du vdd vdd sg13_lv_pmos w=4u l=4u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u
 XMU4 u4 du vdd vdd sg13_lv_pmos w=8u l=4u ng=16 as=1.53p ad=1.36p ps=15.12u pd=13.44u
-CWDU du vss 20f $ wire
 
 * TRIM DAC STEERING
 * A set bit sources its unit into outn, which adds it to the current drawn from outp.
