@@ -591,12 +591,14 @@ for {set k 0} {$k < [llength $half]} {incr k} {
     set slot($r,$c) $group
     set slot([expr {$side - 1 - $r}],[expr {$side - 1 - $c}]) $group
 }
+set unit [part_of XMU]
+set diode [part_of XMDU]
+set dac_pitch [expr {max([dict get $part($unit) pitch], [dict get $part($diode) pitch])}]
 
 # TRIM DAC STEERING
 # The switches sit under the right-hand end of the array, next to the unit trunks.
-set dac_width [expr {($side + 2) * max([dict get $part([part_of XMU]) pitch], [dict get $part([part_of XMDU]) pitch])}]
 set steering_width [expr {12 * [dict get $part([part_of XSN]) pitch]}]
-set elements [list [list gap {} {} [expr {$dac_width - $steering_width}]] [dummy XSN vdd]]
+set elements [list [list gap {} {} [expr {($side + 2) * $dac_pitch - $steering_width}]] [dummy XSN vdd]]
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend elements [list [part_of XSN] XSN$bit [dict create D u$bit G t${bit}n S outn]]
     lappend elements [list [part_of XSP] XSP$bit [dict create D u$bit G t${bit}p S outp]]
@@ -604,9 +606,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 lappend elements [dummy XSN vdd]
 row steering $elements {t0n t0p t1n t1p t2n t2p t3n t3p t4n t4p} {outp {} outn u0 u1 u2 u3 u4}
 
-set unit [part_of XMU]
-set diode [part_of XMDU]
-set dac_pitch [expr {max([dict get $part($unit) pitch], [dict get $part($diode) pitch])}]
+# TRIM DAC ROWS
 set ring [lrepeat [expr {$side + 2}] [list $unit {} {D vdd G vdd S vdd} $dac_pitch]]
 set dac_south {u4 {} du {} u3 {} u2 {} u1 {} u0}
 set counter [dict create]
@@ -633,7 +633,6 @@ for {set r [expr {$side - 1}]} {$r >= 0} {incr r -1} {
     for {set c 0} {$c < $side} {incr c} { append line [format " %-5s" $slot($r,$c)] }
     puts $line
 }
-
 
 # TRIM DAC REFERENCE STACK
 row reference [list [dummy XMB0 vss] \

@@ -44,10 +44,33 @@ model is not built.
 `signoff run signoff/lufdex.toml` ends in SIGNOFF OPEN: every failure is listed in
 `signoff/pending` with its reason.
 
+### Drawn multiplier cell
+
+`lufdex_mult_cell`, the Gilbert cell with its trim DAC, is drawn by
+`layout/lufdex_mult_cell.tcl` from the kit's device generators (`doc/lufdex_mult_layout.png`)
+and has a configuration of its own, `signoff/lufdex_mult.toml`. Its row holds the charge that
+the differential output current still lacks 7 ns after a full-scale coefficient step, when the
+integration window opens, against 1 % of a 50 ns piece. The figures come from the extracted
+layout, in `signoff run signoff/lufdex_mult.toml` on the circuit of commit d38a0f6, which ended
+in SIGNOFF PASS.
+
+| Check or row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
+|---|---|---|---|---|---|---|
+| drc | Errors in the kit's KLayout deck | 0 | | | 0 | met |
+| lvs | Magic extraction against the schematic | match | | | | met |
+| mult_late_charge | Charge missing after the window opens, share of a piece (mult_settle) | 0.13 % | 0.21 % | 0.069 % | ≤ 1 % | met |
+| | Settling to 1 % of full scale after the step (mult_settle), recorded | 9.6 ns | 10.8 ns | 8.2 ns | | |
+| faults | XQ4's drain strapped to qb (`tests/faults/quad_drain_swapped.patch`) | caught by lvs | | | | met |
+
+The cell takes 40,331 µm² (123.7 µm by 326.0 µm). The channel configuration,
+`signoff/lufdex.toml`, still simulates the cell's schematic, which no longer carries wire
+estimates.
+
 ## Use
 
 The project needs the `signoff` command, ngspice with its XSPICE code models and the Icarus
-shim, Icarus Verilog, Yosys and the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the
+shim, Icarus Verilog, Yosys, Magic, the klayout Python module and the IHP SG13G2 kit under
+`PDK_ROOT`. `signoff` is the
 project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN`
 means that every failure is on the list in `signoff/pending`.
 
@@ -55,12 +78,15 @@ Run the main job, the 8-point frame at the typical corner (about 10 minutes):
 
     make frame8
 
-Run the tests, the Python tests and then the whole sign-off at every corner:
+Run the tests, the Python tests and then the whole sign-off of both configurations at every
+corner:
 
     make check
 
-`make all` builds the sequencer for ngspice and its gate-level netlist, `make cases` writes
-the test frames into `tests/cases/` again. `.ci/run` installs what the project uses and runs
+`make all` builds the sequencer for ngspice, its gate-level netlist and the layout of the
+drawn multiplier cell (`make layout`, which needs Magic and the klayout module of
+`PYTHON_EXE`), `make cases` writes the test frames into `tests/cases/` again and
+`make layout-png` draws the picture of the layout from the built GDS. `.ci/run` installs what the project uses and runs
 `make check` in a clean tree.
 
 ## Files
@@ -72,6 +98,9 @@ the test frames into `tests/cases/` again. `.ci/run` installs what the project u
 | `benches/` | ngspice decks of the block and channel benches |
 | `lufdex/` | frame generator, reference integration, SNDR, trim and the channel benches |
 | `tests/` | tests of the measurement code, and the generated test frames in `tests/cases/` |
+| `layout/lufdex_mult_cell.tcl` | the Magic script that draws the multiplier cell, the layout's only source |
 | `tools/gates_to_spice.py` | writes the sequencer's Yosys netlist as kit cells at transistor level |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tools/extblock.py`, `tools/layout_png.py` | add EXTBlock over the rppd bodies of the built GDS, draw its picture |
+| `tests/faults/` | planted faults, one patch each |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and bench run times |
