@@ -345,6 +345,12 @@ proc row {name elements north south {ties {}}} {
                 rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$py - 0.75}]
                 continue
             }
+            # The contacts of fingers narrower than 0.4 um fall short of the metal1 minimum
+            # area, so their metal1 is lengthened downwards, away from the gate contact.
+            # Tied terminals have their strip to the tie instead.
+            if {$pin in {D S} && [dict get $info kind] in {nmos pmos} && [dict get $info w] < 0.4} {
+                rect metal1 [expr {$px - 0.09}] [expr {$py - 0.45}] [expr {$px + 0.09}] [expr {$py + 0.1}]
+            }
             if {![dict exists $net_level $side $net]} {
                 error "row $name: net $net has no $side level"
             }
