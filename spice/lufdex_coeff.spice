@@ -76,7 +76,7 @@ XRR1 rep_source vss vss rppd w=0.5u l=160u b=0   ; 83 kOhm, 0.2 vdd
 XMR4 level rep_drain vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u   ; 4/11 of the replica current
 XMK1 sink_drain ib vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
 XMK2 level pbias sink_drain vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode on the PMOS bias line, keeps XMK1 near the diode's drain voltage
-XCY level vdd cap_cmim w=16u l=16u   ; 0.4 pF, the loop's dominant pole
+XCY level vdd cap_cmim w=13u l=13u   ; 0.26 pF, the loop's dominant pole
 Cwire_level level vss 10f
 
 * I SELECT
