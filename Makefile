@@ -7,9 +7,9 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all seq gates layout layout-png cases requirements test check signoff frame8 crossings no-injector yield8 frame16-corners offset16-sweep clean
+.PHONY: all seq gates layout layout-png wired cases requirements test check signoff frame8 crossings no-injector yield8 frame16-corners offset16-sweep clean
 
-all: seq gates layout
+all: seq gates layout wired
 
 # SEQUENCER FOR d_cosim
 seq: $(SEQ)/lufdex_seq.vvp
@@ -55,6 +55,15 @@ build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	mkdir -p $(dir $@)
 	touch $@
+
+# MULTIPLIER CELL WITH WIRE LOADS
+# The channel runs simulate the cell's schematic with the wire loads of its drawn layout.
+wired: build/wired/lufdex_mult_cell.spice
+
+build/wired/lufdex_mult_cell.spice: spice/lufdex_mult_cell.spice spice/lufdex_mult_cell.wires
+	mkdir -p $(dir $@)
+	sed '/^\.ends lufdex_mult_cell/e cat spice/lufdex_mult_cell.wires' $< > $@
+	grep -q '^Cw_du ' $@
 
 # TEST FRAMES
 cases:

@@ -9,7 +9,7 @@ from .timing import Length
 
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 1.2
-CODES = (8, 24)
+CODES = (8, 23)  # complementary, so the DAC adds exactly opposite currents
 FULL_CODE = 31
 
 

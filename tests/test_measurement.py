@@ -261,3 +261,9 @@ def test_carrier_at_fills_one_symbol_only():
     assert np.all(np.abs(bins[[0, 2, 3]]) < 1e-6 * expected)
     with pytest.raises(ValueError):
         frame.carrier_at(8, 4, 4)
+
+
+def test_trim_codes_are_complementary():
+    assert sum(trim.CODES) == trim.FULL_CODE
+    bins = {trim.CODES[1]: 3.0 + 1.0j, trim.CODES[0]: -1.0 - 3.0j}
+    assert trim.mid_scale_bin(bins) == pytest.approx(1.0 - 1.0j)
