@@ -129,11 +129,15 @@ foreach len 0 1
   let m_coeff[1] = @n.xcoeff.xmfqp1.nsg13_lv_pmos[vds] - @n.xcoeff.xmfqp1.nsg13_lv_pmos[vdss]
   let m_coeff[2] = @n.xcoeff.xmr2.nsg13_lv_nmos[vds] - @n.xcoeff.xmr2.nsg13_lv_nmos[vdss]
   let m_coeff[3] = @n.xcoeff.xmk0.nsg13_lv_nmos[vds] - @n.xcoeff.xmk0.nsg13_lv_nmos[vdss]
-  let m_bias = vector(4)
+  let m_bias = vector(8)
   let m_bias[0] = @n.xbias.xmn2.nsg13_lv_nmos[vds] - @n.xbias.xmn2.nsg13_lv_nmos[vdss]
   let m_bias[1] = @n.xbias.xmp2.nsg13_lv_pmos[vds] - @n.xbias.xmp2.nsg13_lv_pmos[vdss]
   let m_bias[2] = @n.xbias.xmo5a.nsg13_lv_pmos[vds] - @n.xbias.xmo5a.nsg13_lv_pmos[vdss]
   let m_bias[3] = @n.xbias.xmo2a.nsg13_lv_pmos[vds] - @n.xbias.xmo2a.nsg13_lv_pmos[vdss]
+  let m_bias[4] = @n.xbias.xmr1.nsg13_lv_pmos[vds] - @n.xbias.xmr1.nsg13_lv_pmos[vdss]
+  let m_bias[5] = @n.xbias.xmr2.nsg13_lv_pmos[vds] - @n.xbias.xmr2.nsg13_lv_pmos[vdss]
+  let m_bias[6] = @n.xbias.xmrt1.nsg13_lv_pmos[vds] - @n.xbias.xmrt1.nsg13_lv_pmos[vdss]
+  let m_bias[7] = @n.xbias.xmrbm.nsg13_lv_nmos[vds] - @n.xbias.xmrbm.nsg13_lv_nmos[vdss]
   let headroom_mult_v = minimum(m_mult)
   let headroom_ota_v = minimum(m_ota)
   let headroom_coeff_v = minimum(m_coeff)

@@ -168,3 +168,65 @@ runs of the circuit of commit fb4977e unless a line says otherwise.
 - **Result.** Over the first four slow_cold samples the trimmed offset is 0.09 to 0.48 mV
   (``offset``, slow_cold, schematic, uncommitted circuit of this change); the full runs at
   every corner are in the datasheet.
+
+Drawn multiplier
+----------------
+
+- **Row of the drawn cell.** The integration window of a symbol opens 10 ns after the clock
+  edge that starts its first useful piece, and the coefficient lines start to move up to 3 ns
+  after that edge (clock-to-quad delay at slow_cold, design review R3). The drawn cell
+  therefore has 7 ns from the edge of its coefficient lines. Any differential output current
+  still missing after that is integrated inside the window as an error of that piece's
+  charge. The SNDR budget gives 40 dB to coefficient lag and delay inside the window, so the
+  missing charge must stay below 1 % of the charge of a full-scale piece (50 ns at 8 points).
+  ``mult_settle`` steps the coefficient from zero to full scale on the clock edge that
+  releases the integrator's reset, with 0.3 V at the input, and integrates
+  abs(I_diff - I_final) from 7 ns after the line edge to the end of the half piece (row
+  ``mult_late_charge``, at most 1 %).
+- **Settling on the first floorplan.** The extracted cell first gave 0.35 % of late charge and
+  12.3 ns to 1 % at tt, against 5.1 ns for the schematic without wire loads. Most of it was
+  the capacitance of the trim DAC's unit nodes, which follow the summing nodes through their
+  switches. They now have a short channel of their own, and the tracks of each differential
+  pair are spread out (``mult_settle``, extracted, before the DAC change of this work).
+- **First DRC pass.** NW.e (well enclosure of the ties), M2.d and M3.d (minimum area of
+  isolated via pads) and M2.b (a notch where dummy gates are tied to their source). The wells
+  were widened, the pads lengthened, and the tie made the full height of the gate pad.
+- **Narrow DAC fingers.** With the 0.25 um unit fingers, 63 contacts fell short of the metal1
+  minimum area (M1.d). Widening the metal1 across the diffusion then made notches against the
+  tie strips of the dummies and came within 0.18 um of the gate contact above (M1.b). The
+  metal1 of untied contacts of fingers under 0.4 um is now lengthened downwards, away from
+  the gate contact.
+- **Bench run time.** ``mult_settle`` first took 14 minutes a corner. A 0.5 ns step brought it
+  to 3.5 minutes with the same figure, and KLU to about 1.3 minutes, because the coupling
+  capacitors of the extracted cell made the default solver's factorisation most of the run.
+- **Extracted cell in the channel runs.** With the extracted cell in the channel
+  configuration, ``reset`` at tt did not finish within 30 minutes, and with KLU it took
+  13.7 minutes against 2.9 minutes for the schematic (``reset``, tt, machine shared with
+  other runs). The extraction has one device a finger, several times the schematic's device
+  count. The channel runs therefore still simulate the schematic, now with each net's
+  capacitance from the extraction of the drawn cell as its wire load
+  (``spice/lufdex_mult_cell.wires``), and the drawn cell's own row is judged on its
+  extraction. This is listed in ``signoff/pending``.
+
+Solver and corners
+------------------
+
+- **'timestep too small' at looser tolerances.** reltol 2e-3 with vntol 10 uV took 31 % fewer
+  Newton iterations than 5e-4 on a two-symbol run at tt, but stopped at a clk edge in two of
+  eight slow_cold offset runs. gmin raised to 1e-10 did not cure it, and reltol 1e-3 or the
+  trapezoidal method did. The channel runs now start at reltol 1e-3 (19 % fewer iterations
+  than 5e-4, shorted bins within 0.2 uV).
+- **Start-up without the injector.** From the dead state with the injector removed (a copy of
+  the netlist, ``make no-injector``), the core left it in 2.11 us at tt and 0.30 us at
+  fast_hot, and did not leave it within 20 us at slow_cold. So the start-up branch is needed,
+  and the planted fault of the start-up bench (the injector wired to vbn) is caught by the
+  dead-state row at every corner.
+- **Crossed corners.** ``make crossings`` ran the block benches and the short channel benches
+  at eight crossings on the circuit of commit c867d10, before the headroom and trim changes
+  (``doc/crossings.rst``). Phase margins, reset and start-up held wherever the benches ran.
+  The OTA's and the coefficient generator's headroom failed there as at the locked corners,
+  the multiplier's fell to 44 mV at ff, 85 C, 1.14 V and the bias's to -9 mV at ss with bcs
+  passives, 85 C, 1.14 V. The stability deck at sf and fs at -20 C fell back to a transient
+  operating-point search and did not finish in 30 minutes, and the reset deck at sf, -20 C
+  stopped on 'timestep too small' at clk. These are listed in ``signoff/pending`` until the
+  crossings are run again on the final circuit.

@@ -203,3 +203,87 @@ Review of the first cut
      - medium
      - The share that does not halve at 16 points was reduced (see the design notes).
      - ``power`` at tt.
+
+Review of the trim reference
+----------------------------
+
+The change of the trim reference and of the offset benches (``doc/design_notes.rst``, offset
+over corners) was given, with the specification, to a reviewer who had no part in it. The
+review worked by hand from the change as written and ran nothing. The measured figures in the
+last column come from the ``offset`` runs named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - After a one-point trim the residual at a corner scales with the untrimmed offset, so
+       a 2 sigma draw (about 4 mV) leaves about 1 mV at fast_hot with the step law of the
+       change, and a draw that clips the code is never seen without a check symbol.
+     - high
+     - Kept: the measured trimmed offset is at most 0.64 mV over 8 samples at every corner.
+       A smaller untrimmed offset (larger OTA input and fold devices, or a higher
+       summing-node resistance) is the lasting fix and is not made yet. Codes are clamped
+       to 0..31, and the bench prints both codes.
+     - ``offset`` at every corner over 8 samples (rows ``offset_trimmed``,
+       ``offset_trimmed_bin2``); ``offset16`` (row ``offset16_trimmed``).
+   * - T2
+     - The reference moves by -8 % and +9 % and not only by the rppd's coefficient: the
+       supply (plus or minus 5 %) and the pair's 2/g_m term, which follows the tails, add at
+       slow_cold and at fast_hot.
+     - medium
+     - Not changed yet. A wider pair would cut the g_m term to about 1 %, but lowers V_SG
+       and needs T3's headroom first. The supply term has no counterpart in the offset and
+       stays, as budgeted in review finding R9.
+     - The offset rows at every corner.
+   * - T3
+     - The low-tap PMOS of the pair has about 0.19 V of V_SD at tt, which falls by about
+       0.1 V at sf, where it would leave saturation.
+     - medium
+     - Not checked by a row yet: the pair is not among the devices that the stability bench
+       probes. To be added with the crossings.
+     - ``make crossings`` (bias block); not yet a row.
+   * - T4
+     - The settling figure compares symbols 0 and 2, 1 us apart, so a slow time constant of
+       several microseconds passes it, and symbol 2 follows the carrier, so the reset's
+       carry-over enters the difference.
+     - medium
+     - Kept as a screen with its limit of 0.1 mV. The reset residual is under 0.001 % of
+       full scale (``reset``), far below the 0.4 % that would matter. A long run against
+       symbol 0 is a make target still to write.
+     - Row ``offset_ready``.
+   * - T5
+     - At reltol 1e-3 a node at 0.55 V may carry about 0.5 mV of Newton error, the size of
+       the settling limit.
+     - medium
+     - Measured instead of assumed: a two-symbol run at tt gave shorted bins within 0.2 uV
+       (output) at reltol 5e-4, 1e-3 and 2e-3, and the first cut found under 1 uV between
+       5e-4 and 1e-4.
+     - The comment beside the solver options in ``lufdex/channel.py``.
+   * - T6
+     - At 16 points the untrimmed offset is about 1.5 times larger, so a code can clip, and
+       the bench has no settling symbol.
+     - medium
+     - The 16-point offset is a CI row over 2 samples a corner and a make target over 8;
+       the clamp is printed as the code. No settling symbol is added at 16 points, where
+       the reset cycles last twice as long.
+     - Row ``offset16_trimmed``; ``make offset16-sweep``.
+   * - T7
+     - Codes 8 and 24 differ only in the top bit, so interpolating to mid-scale keeps the
+       unit mismatch, and the untrimmed figure at a corner divides a 27 C bin by the
+       corner's gain.
+     - low
+     - The trim codes are now 8 and 23, which give exactly opposite DAC currents. The
+       untrimmed figure is still referred through the corner's gain and is labelled so.
+     - ``test_trim_codes_are_complementary``; datasheet.
+   * - T8
+     - The change described the difference mirror by "low side", which read the wrong way.
+     - low
+     - The schematic's comment names the nets: the diode on da carries what the low-gate
+       device draws beyond the other side's current.
+     - ``spice/lufdex_bias.spice``.
