@@ -1,5 +1,3 @@
-"""Channel benches run by signoff: frame8, frame16 and offset. Figures print as `name = value`."""
-
 import argparse
 import os
 import sys

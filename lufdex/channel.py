@@ -1,5 +1,3 @@
-"""Channel runs in ngspice: the deck around lufdex_core and the bins read at each valid pulse."""
-
 import os
 import re
 import subprocess

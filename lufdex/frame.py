@@ -1,5 +1,3 @@
-"""Seeded BPSK OFDM test frame, written as a piecewise-linear differential source."""
-
 from dataclasses import dataclass
 from pathlib import Path
 

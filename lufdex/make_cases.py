@@ -1,5 +1,3 @@
-"""Writes the seeded test frames into tests/cases/."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Bin SNDR and EVM after one complex gain, and the offset referred to the input."""
-
 import numpy as np
 from scipy import linalg
 

@@ -1,5 +1,3 @@
-"""Datasheet plots from a frame run folder: integrator outputs and the bin constellation."""
-
 import argparse
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Ideal piecewise-coefficient integration of a frame over the clock-defined pieces."""
-
 import numpy as np
 
 from .timing import Length

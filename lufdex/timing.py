@@ -1,5 +1,3 @@
-"""Symbol timing of the channel at both lengths."""
-
 from dataclasses import dataclass
 
 GUARD_S = 10e-9      # signal symbol boundary after the P0 clock edge

@@ -1,5 +1,3 @@
-"""Production trim: input shorted, 27 C and 1.2 V at the die's own process, two codes and a check."""
-
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,9 +1,3 @@
-"""Writes the run time of every bench run of a signoff build folder as an RST table.
-
-Each run has its own folder, and ngspice runs on one thread, so the span from the first file
-signoff writes there to the last file the run writes is the run's core time.
-"""
-
 import sys
 from collections import defaultdict
 from pathlib import Path

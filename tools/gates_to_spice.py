@@ -1,5 +1,3 @@
-"""Writes a Yosys JSON netlist of kit cells as a SPICE subcircuit that instantiates the kit's own cells."""
-
 import json
 import re
 import sys
