@@ -33,7 +33,8 @@ Ports
      - active low. While low, both coefficients are zero and the integrators are held in
        reset. clk must run for at least 16 cycles with rst_n low after power-up, after a
        stopped clock and after every change of len16, so that the switched-capacitor CMFB
-       has settled. The first rising clk edge after release starts P0 of symbol 0.
+       and the trim DAC's reference have settled. The first rising clk edge after release
+       starts P0 of symbol 0, whose bin is valid.
    * - len16
      - in
      - 0 for 8 points, 1 for 16 points; changed only while rst_n is low
@@ -90,8 +91,17 @@ Production trim
 ---------------
 
 With the input shorted, at 27 C and 1.2 V, the channel runs the normal coefficient sequence.
-The absolute bin of I and of Q is read at the valid instant with codes 8 and 24, the code
-that brings each through zero is interpolated, and one more run checks it.
+The absolute bin of I and of Q is read at the valid instant with codes 8 and 23, whose DAC
+currents are exactly opposite, the code that brings each through zero is interpolated, and
+one more run checks it. Each length is trimmed on its own, and its code is loaded with
+len16.
+
+The trim unit is taken from a reference in lufdex_bias that drives a supply fraction (vdd/9)
+across an rppd, not from the constant-gm bias. The offset that the trim cancels is mostly the
+OTA's offset voltage across the multiplier's output resistance, which hardly moves with
+temperature, so the code picked at 27 C still holds at the ends of the temperature range.
+Between 27 C, 1.2 V and the extreme corners the reference moves by -8 % and +9 %, against
+-19 % and +28 % for the bias current (DC runs of lufdex_bias, schematic).
 
 Figures
 -------

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-These notes keep each failure met while building the first transistor cut, with its cause
-and its fix, and every place where the cut departs from the block plan. Figures name the
-bench and corner of the ``signoff sim`` run that gave them, on the circuit as it stood at that
-step. All of them come from the schematic.
+These notes keep each failure met while building the channel, with its cause and its fix,
+and every place where it departs from the block plan. Figures name the bench and corner of
+the ``signoff sim`` run that gave them, on the circuit as it stood at that step. They come
+from the schematic, except those of the drawn multiplier cell's own bench, which say that
+they come from its extracted layout.
 
 Departures from the plan
 ------------------------
@@ -230,3 +231,30 @@ Solver and corners
   operating-point search and did not finish in 30 minutes, and the reset deck at sf, -20 C
   stopped on 'timestep too small' at clk. These are listed in ``signoff/pending`` until the
   crossings are run again on the final circuit.
+
+Headroom
+--------
+
+- **Coefficient string sink.** Its V_DS is the foot of the string, V_c - V_SG(line follower) -
+  a/2, only 60 to 120 mV over the corners against a V_DSAT of 0.10 to 0.15 V, worst with fast
+  NMOS and slow PMOS at 85 C. No sizing gave the missing 0.14 V, so the sink became an 18 kohm
+  rppd foot lifted by a PMOS injector from vdd, and a level loop (a copy of the replica current
+  against a fixed sink on node ``level``, 0.26 pF to vdd as its dominant pole) sets the
+  injection so that the replica still carries the quad's current. The string current fell
+  from 5.8 to 3.0 uA.
+- **Slow coefficient settling.** The first foot version, with a 1.7 uA string, slowed the 1 %
+  settling of the coefficient lines from 2.7 to 14 ns, because the taps recover slowly from
+  the switch kicks through the larger string resistance. At 3 uA it is 9.2 ns at 8 points and
+  10.7 ns at 16 points (``coeff_tran``, tt).
+- **Replica current 20 to 30 % high.** The uncascoded reference sink on ``level`` followed its
+  drain voltage, which moved V_c by 12 mV. A cascode on the PMOS bias line (XMK2) fixed it.
+- **OTA fold sources and sinks.** Their V_DS is the difference of two V_SG (or V_GS): the
+  cascode-bias diode's and the cascode's. The long diodes lost more V_SG than the cascodes when
+  the bias halved, so the fold sources sat at 0.16 V at 16 points against a V_DSAT of 0.18 V.
+  The diodes are now short devices (0.5u/0.2u and 0.8u/0.5u), whose threshold step gives most
+  of the offset, and the fold sources, sinks and cascodes are twice as wide (the input pair is
+  unchanged). Every printed OTA path now has at least 69 mV (``stability``, three corners, both
+  lengths).
+- **Reset bench stopped at a clk edge.** With 0.4 pF on ``level``, the reset bench at tt, 8
+  points, stopped on 'timestep too small' at 585 ns. Each half of the change passed alone, so
+  it is the solver at a clock edge. With 0.26 pF it passes.

@@ -190,8 +190,9 @@ Review of the first cut
      - medium
      - A run from the dead state (vbn at 0 V, vbp at vdd, supply up, uic) at every corner,
        and the same with the injector removed outside CI.
-     - ``startup`` prints ``dead_time_us``; ``make no-injector`` and
-       ``doc/design_notes.rst``.
+     - ``startup`` prints ``dead_time_us`` at every corner (row ``startup_dead_state``);
+       ``make no-injector`` shows that the core stays dead at slow_cold without the
+       injector, so the planted fault of the start-up bench targets it.
    * - V4
      - On a fresh machine ``make check`` stopped at 'No module named pytest'.
      - low
@@ -201,8 +202,9 @@ Review of the first cut
    * - V5
      - power_ratio was 0.580 against 0.60, a 3 % margin.
      - medium
-     - The share that does not halve at 16 points was reduced (see the design notes).
-     - ``power`` at tt.
+     - Not met yet. The coefficient generator's string current was lowered, but the trim
+       reference added about 17 uW that does not halve, and the ratio is 0.578.
+     - ``power`` at tt; listed in ``signoff/pending``.
 
 Review of the trim reference
 ----------------------------

@@ -86,7 +86,10 @@ corner:
 `make all` builds the sequencer for ngspice, its gate-level netlist and the layout of the
 drawn multiplier cell (`make layout`, which needs Magic and the klayout module of
 `PYTHON_EXE`), `make cases` writes the test frames into `tests/cases/` again and
-`make layout-png` draws the picture of the layout from the built GDS. `.ci/run` installs what the project uses and runs
+`make layout-png` draws the picture of the layout from the built GDS. Runs too long for CI write their
+tables into `doc/`: `make crossings` (the short benches at crossed corners), `make yield8`
+(the 8-point frame over 8 mismatch samples at slow_cold), `make frame16-corners` and
+`make offset16-sweep` (the 16-point offset over 8 samples at every corner). `.ci/run` installs what the project uses and runs
 `make check` in a clean tree.
 
 ## Files
@@ -101,6 +104,9 @@ drawn multiplier cell (`make layout`, which needs Magic and the klayout module o
 | `layout/lufdex_mult_cell.tcl` | the Magic script that draws the multiplier cell, the layout's only source |
 | `tools/gates_to_spice.py` | writes the sequencer's Yosys netlist as kit cells at transistor level |
 | `tools/extblock.py`, `tools/layout_png.py` | add EXTBlock over the rppd bodies of the built GDS, draw its picture |
+| `tools/corner_runs.py` | runs the benches at crossed corners (`make crossings`) and without the start-up injector (`make no-injector`) |
+| `tools/sweeps.toml`, `tools/sweep_table.py` | the configuration of the recorded sweeps and the writer of their tables in `doc/` |
+| `spice/lufdex_mult_cell.wires` | wire loads of the drawn cell, which the channel runs add to its schematic |
 | `tests/faults/` | planted faults, one patch each |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and bench run times |
