@@ -13,14 +13,15 @@ xfeedback sump sumn outp outn rst len16 vdd vss lufdex_integ_feedback
 * The cascode gates come from diodes that follow their cascodes over the corners and both
 * lengths. The PMOS diode is short and narrow and the NMOS one is at half the cascode length,
 * so that the threshold steps of short devices give most of the offset at a modest overdrive.
+* Mismatch of the small diodes moves both halves together and adds no offset.
 xmb ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 10 uA, also the CMFB reference
 xmt tail ib vss vss sg13_lv_nmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u $ 4x, about 55 uA at its higher V_DS
 xmbp biasp ib vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xmpd biasp biasp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 xmbc cascp ib vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-xmpc cascp cascp vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fold sources at 0.20 to 0.29 V
+xmpc cascp cascp vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fold sources at V_SD 0.18 to 0.29 V over the corners
 xmpn cascn biasp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmnc cascn cascn vss vss sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.24u pd=2.24u $ sinks at 0.19 to 0.29 V
+xmnc cascn cascn vss vss sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.24u pd=2.24u $ sinks at V_DS 0.2 to 0.3 V over the corners
 
 * INPUT PAIR
 xm1 foldp inp tail vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ weak inversion for gm per uA
