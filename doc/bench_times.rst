@@ -1,16 +1,19 @@
 Bench times
 ===========
 
-The table gives the core time of every bench run of the whole sign-off run of commit 6406744,
-made by ``.ci/run`` in a clean clone with an empty HOME on an 8-core machine. Every run is one
-single-threaded ngspice process (or a command that runs them one after another), so the span
-of its run folder is its core time. The run took 38 minutes of wall time, of which signoff's
-spec check took 2325 s, and pytest and the builds under a minute.
+The whole CI run of commit 61f21e0 (``.ci/run`` in a clean clone with an empty HOME, on an
+8-core machine) took 72 minutes of wall time and 430 core-minutes of CPU time (25,678 s user
+and 109 s system, measured by ``/usr/bin/time`` around ``.ci/run``). Two other simulations of
+this work shared the machine for its first 20 minutes. signoff's spec check of
+``signoff/lufdex.toml`` took 4141 s, its planted fault 50 s, and the whole of
+``signoff/lufdex_mult.toml`` about 2.5 minutes.
+
+This is more than twice the 200 core-minute budget and the 30-minute aim, and on a 2-core
+machine the run would take about 3.6 hours, beyond CI's 120 minutes. It is listed in
+``signoff/pending``. The table below gives the span of every run folder of the channel
+configuration, which with eight runs sharing the machine is longer than each run's own CPU
+time. The offset benches dominate: 24 runs at 8 points and 6 at 16 points.
 
 .. include:: bench_times_table.rst
 
-The total, 229 core-minutes, is above the 200 core-minute budget of the plan. The offset bench
-takes most of it: 24 runs (8 mismatch samples at three corners) of about 6 minutes, each with
-a two-code trim run, a check run, a run at the corner and a run at bin 2. frame16 is the
-longest single run, at 20 minutes, because it simulates 16 symbols of 2 us. On a 2-core
-machine the same run would take about two hours, which is at the limit of CI's time.
+The drawn multiplier's bench, ``mult_settle``, took 5 core-minutes over its three corners.

@@ -106,10 +106,11 @@ Between 27 C, 1.2 V and the extreme corners the reference moves by -8 % and +9 %
 Figures
 -------
 
-Every figure below comes from the schematic (no layout exists yet), in the whole sign-off run of
-commit 6406744 made by ``.ci/run`` in a clean clone, whose run times are in
-``doc/bench_times.rst``. The plots come from a ``signoff sim`` run of frame8 at tt on the same
-circuit, which gave the same SNDR to the last printed digit.
+Every figure below comes from the whole sign-off run of commit 61f21e0 made by ``.ci/run`` in a
+clean clone with an empty HOME, whose run times are in ``doc/bench_times.rst``. The channel
+rows simulate the schematic, with the multiplier cell carrying the wire loads of its drawn
+layout (``spice/lufdex_mult_cell.wires``). The drawn cell's own row comes from its extracted
+layout. Mismatch rows take the worst of their fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -121,123 +122,153 @@ circuit, which gave the same SNDR to the last printed digit.
      - fast_hot
      - Limit
    * - Bin SNDR, 8 points, after trim (frame8)
-     - 38.8 dB
+     - 40.6 dB
      - 35.7 dB
-     - 35.8 dB
+     - 39.1 dB
      - at least 25 dB
-   * - EVM, 8 points (frame8)
-     - 1.15 %
-     - 1.64 %
-     - 1.62 %
-     -
-   * - Peak differential swing, 8 points (frame8)
-     - 0.146 V
-     - 0.114 V
-     - 0.180 V
-     - 0.30 V full scale
-   * - Gain, output volts per volt-second (frame8)
-     - 11.0 /us
-     - 8.6 /us
-     - 13.5 /us
-     - 12 /us planned
    * - Bin SNDR, 16 points, after trim (frame16)
-     - 35.0 dB
-     -
-     -
+     - 36.3 dB
+     - 
+     - 
      - at least 24 dB (stretch)
    * - Offset after trim, worst of 8 samples (offset)
-     - 0.20 mV
-     - 2.24 mV
-     - 0.82 mV
+     - 0.43 mV
+     - 0.60 mV
+     - 0.60 mV
      - at most 1.0 mV
    * - Offset at bin 2 with the bin-1 code, worst of 8 (offset)
-     - 0.24 mV
-     - 2.12 mV
-     - 0.92 mV
+     - 0.42 mV
+     - 0.64 mV
+     - 0.55 mV
      - at most 1.0 mV
-   * - Offset before trim, worst of 8 samples, read in the trim runs at 27 C and 1.2 V at the
-       corner's process (offset)
-     - 4.38 mV
-     - 4.65 mV
-     - 3.96 mV
+   * - Shorted symbol 0 against symbol 2, worst of 8 (offset)
+     - 0.027 mV
+     - 0.050 mV
+     - 0.011 mV
+     - at most 0.1 mV
+   * - Offset before trim, worst of 8, read at 27 C and 1.2 V, referred through the corner's gain (offset)
+     - 3.67 mV
+     - 4.06 mV
+     - 3.47 mV
      - reported
+   * - Offset after trim, 16 points, worst of 2 samples (offset16)
+     - 0.46 mV
+     - 0.47 mV
+     - 0.46 mV
+     - at most 1.0 mV
    * - OTA phase margin, worse length (stability)
-     - 86.4 deg
-     - 85.8 deg
+     - 87.6 deg
      - 86.9 deg
+     - 88.3 deg
      - at least 55 deg
    * - Common-mode loops, worst phase margin (stability)
-     - 72.5 deg
-     - 78.5 deg
-     - 67.5 deg
+     - 71.0 deg
+     - 76.2 deg
+     - 66.7 deg
      - at least 55 deg
    * - Smallest V_DS - V_DSAT, multiplier (stability)
      - 0.121 V
-     - 0.132 V
-     - 0.102 V
-     - printed, no row
+     - 0.125 V
+     - 0.105 V
+     - at least 0.05 V
    * - Smallest V_DS - V_DSAT, OTA (stability)
-     - 0.006 V
-     - 0.006 V
-     - 0.009 V
-     - printed, no row
+     - 0.071 V
+     - 0.073 V
+     - 0.069 V
+     - at least 0.05 V
    * - Smallest V_DS - V_DSAT, coefficient generator (stability)
-     - -0.020 V
-     - 0.012 V
-     - -0.049 V
-     - printed, no row
-   * - Smallest V_DS - V_DSAT, bias (stability)
-     - 0.251 V
-     - 0.261 V
-     - 0.189 V
-     - printed, no row
-   * - Reset residual 40 ns after reset, worst (reset, see below)
-     - 0.0003 %
-     - 0.0048 %
+     - 0.111 V
+     - 0.115 V
+     - 0.096 V
+     - at least 0.05 V
+   * - Smallest V_DS - V_DSAT, bias and trim reference (stability)
+     - 0.125 V
+     - 0.130 V
+     - 0.074 V
+     - at least 0.05 V
+   * - Reset residual 40 ns after reset, worst (reset)
+     - 0.00048 %
+     - 0.00609 %
      - 0.00003 %
      - at most 0.5 %
-   * - Output reset switch (reset)
-     - 101 ohm
-     - 122 ohm
-     - 96 ohm
-     - at most 300 ohm at slow_cold
    * - Bias start-up after 1 us and 100 us ramps (startup)
-     - 0 us
-     - 0 us
-     - 0 us
+     - 0.00 us
+     - 0.00 us
+     - 0.00 us
+     - at most 2 us
+   * - Bias start-up from the dead state (startup)
+     - 0.10 us
+     - 0.13 us
+     - 0.11 us
      - at most 2 us
    * - Supply power, 8 points (power)
-     - 0.62 mW
-     -
-     -
+     - 0.663 mW
+     - 
+     - 
      - at most 2.2 mW
-   * - Supply power, 16 points, and ratio (power)
-     - 0.36 mW, 0.58
-     -
-     -
-     - at most 1.32 mW, ratio 0.60
+   * - Supply power, 16 points (power)
+     - 0.383 mW
+     - 
+     - 
+     - at most 1.32 mW
+   * - 16-point over 8-point power (power)
+     - 0.578
+     - 
+     - 
+     - at most 0.60
+   * - Drawn multiplier: charge missing 7 ns after a full-scale step, share of a piece (mult_settle, extracted)
+     - 0.133 %
+     - 0.179 %
+     - 0.092 %
+     - at most 1 %
 
-The reset figures come from ``signoff sim`` runs of the reset bench made after that sign-off
-run, once its input was raised to 0.13 V so that every corner starts at or beyond full scale
-(0.32 V at slow_cold). The residual was 0.0045 % at slow_cold in the sign-off run itself.
+The trimmed offset is the worse of two shorted symbols read at the corner with the code
+trimmed at 27 C and 1.2 V: symbol 0, the first after the reset cycles, and symbol 2, after a
+symbol that carries a 50 mV bin-1 cosine for the gain. Their difference is the settling
+figure. The untrimmed offset is the trim run's bin interpolated to mid-scale, at 27 C and
+1.2 V at the corner's process, and is referred to the input through the gain at the corner.
 
-The V_DS - V_DSAT margins come from the operating point of the stability bench, over the
-tail, input, fold source, fold cascode, sink, quad and load of the multiplier, the tail,
-input, fold source, both cascodes and sink of the OTA, the follower, its source, the replica
-and the string sink of the coefficient generator, and the core and two output mirrors of the
-bias. The negative coefficient-generator margin is the string sink, which runs at about 80 mV
-in weak inversion (-20 mV at tt). The OTA's smallest margin is its PMOS fold source, 23 mV at
-8 points and 6 mV at 16 points at tt, read from the same operating point. Neither has a row yet.
+The V_DS - V_DSAT margins come from the operating point of the stability bench at both
+lengths: the multiplier's tail, input, fold source, fold cascode, sink, quad and load (from
+the cell's net voltages against V_DSAT of replica devices at the same bias), the OTA's tail,
+input, fold source, both cascodes and sink, the coefficient generator's followers, replica and
+replica source sink, and the bias core, two output mirrors and the trim reference's pair, tail
+and mirror.
 
-The start-up time is 0 us because the reference is inside its band when each ramp ends. A
-zero from a dead reference is ruled out by the rows ``startup_running_1us`` and
-``startup_running_100us``, which require each ramp to end inside the band of a forced-start
-run.
+The start-up time after a ramp is 0 us because the reference is inside its band when each
+ramp ends, and the rows ``startup_running_1us`` and ``startup_running_100us`` require each
+ramp to end inside the band of a forced-start run. From the dead state (vbn at 0 V, vbp at
+vdd, supply up) the reference reaches its band in about 0.1 us. Without the start-up injector
+it stays dead at slow_cold (``make no-injector``).
+
+Drawn multiplier
+----------------
+
+``lufdex_mult_cell``, the Gilbert cell with its trim DAC, is drawn by a Magic script from the
+kit's device generators. The trim DAC's units and reference diode sit in a common-centroid
+array inside a ring of dummies, the pairs are interdigitated with dummies at the row ends, and
+the long rppd resistors are equal segments side by side. Its own configuration passes DRC and
+LVS, and its row holds the charge still missing 7 ns after a full-scale coefficient step,
+when the integration window opens (table above, extracted). The cell takes 43,070 um2.
+
+.. image:: lufdex_mult_layout.png
+
+The drawn cell, from the GDS built by ``make layout`` (picture by ``make layout-png``).
+
+Not met yet
+-----------
+
+``signoff/pending`` lists what is not met or not built. For this channel: the real-number
+model, the sequencer's bench, reset test and flow, and their faults are not built; the
+channel rows simulate the multiplier's schematic with its drawn wire loads rather than its
+extraction; the crossed corners and the recorded sweeps have not run on this circuit; the
+power ratio keeps 3.7 % of margin against the 5 % asked; and the coefficient generator's
+level loop has no stability row yet.
 
 .. image:: frame8_outputs.png
 
 Integrator outputs over the first four symbols of the 8-point frame at tt, with the read
-instants marked (frame8, schematic).
+instants marked (frame8, tt, schematic, ``signoff sim`` run on the circuit of this sign-off run).
 
 .. image:: frame8_bins.png
 

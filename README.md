@@ -21,50 +21,39 @@ bias current halves.
 
 ## Results
 
-All figures come from the schematic, in the whole sign-off run of commit 6406744 made by
-`.ci/run` in a clean clone (`doc/bench_times.rst` records its run times, and
-`doc/datasheet.rst` has more figures). Nothing is drawn or extracted yet, and the real-number
-model is not built.
+All figures come from the whole sign-off run of commit 61f21e0 made by `.ci/run` in a clean
+clone with an empty HOME (`doc/bench_times.rst` records its run times, and `doc/datasheet.rst`
+has more figures). The channel rows simulate the schematic, with the multiplier cell carrying
+the wire loads of its drawn layout. The drawn cell's own row comes from its extracted layout.
+The real-number model is not built.
 
 | Row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 38.8 dB | 35.7 dB | 35.8 dB | ≥ 25 dB | met |
-| bin_sndr_16 | Bin SNDR, 16 points (frame16) | 35.0 dB | | | ≥ 24 dB, stretch | met |
-| offset_trimmed | Offset after trim, worst of 8 (offset) | 0.20 mV | 2.24 mV | 0.82 mV | ≤ 1.0 mV | missed at slow_cold, pending |
-| offset_untrimmed | Offset before trim, worst of 8, read at 27 C and 1.2 V at the corner's process (offset) | 4.38 mV | 4.65 mV | 3.96 mV | reported | |
-| ota_phase_margin | OTA phase margin (stability) | 86.4° | 85.8° | 86.9° | ≥ 55° | met |
-| cm_phase_margin | Common-mode loops (stability) | 72.5° | 78.5° | 67.5° | ≥ 55° | met |
-| reset_residual | Residual 40 ns after reset (reset, after the sign-off run, from ≥ 0.32 V) | 0.0003 % | 0.0048 % | 0.00003 % | ≤ 0.5 % | met |
-| bias_startup | Start-up after the ramp (startup) | 0 µs | 0 µs | 0 µs | ≤ 2 µs | met |
-| power_8 | Power, 8 points (power) | 0.62 mW | | | ≤ 2.2 mW | met |
-| power_16, power_ratio | Power, 16 points, ratio (power) | 0.36 mW, 0.58 | | | ≤ 1.32 mW, ≤ 0.60 | met |
+| bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 40.6 dB | 35.7 dB | 39.1 dB | ≥ 25 dB | met |
+| bin_sndr_16 | Bin SNDR, 16 points (frame16) | 36.3 dB |  |  | ≥ 24 dB, stretch | met |
+| offset_trimmed | Offset after trim, worst of 8 (offset) | 0.43 mV | 0.60 mV | 0.60 mV | ≤ 1.0 mV | met |
+| offset_trimmed_bin2 | Offset at bin 2 with the bin-1 code, worst of 8 (offset) | 0.42 mV | 0.64 mV | 0.55 mV | ≤ 1.0 mV | met |
+| offset_ready | Symbol 0 against symbol 2, shorted, worst of 8 (offset) | 0.027 mV | 0.050 mV | 0.011 mV | ≤ 0.1 mV | met |
+| offset_untrimmed | Offset before trim, worst of 8 (offset) | 3.67 mV | 4.06 mV | 3.47 mV | reported |  |
+| offset16_trimmed | Offset after trim, 16 points, worst of 2 (offset16) | 0.46 mV | 0.47 mV | 0.46 mV | ≤ 1.0 mV | met |
+| ota_phase_margin | OTA phase margin (stability) | 87.6° | 86.9° | 88.3° | ≥ 55° | met |
+| cm_phase_margin | Common-mode loops (stability) | 71.0° | 76.2° | 66.7° | ≥ 55° | met |
+| headroom_*_v | Smallest V_DS − V_DSAT over OTA, coefficient, multiplier and bias paths (stability) | 0.071 V | 0.073 V | 0.069 V | ≥ 0.05 V | met |
+| reset_residual | Residual 40 ns after reset (reset) | 0.00048 % | 0.00609 % | 0.00003 % | ≤ 0.5 % | met |
+| bias_startup | Start-up after the ramp (startup) | 0.00 µs | 0.00 µs | 0.00 µs | ≤ 2 µs | met |
+| startup_dead_state | Start-up from the dead state (startup) | 0.10 µs | 0.13 µs | 0.11 µs | ≤ 2 µs | met |
+| power_8 | Power, 8 points (power) | 0.663 mW |  |  | ≤ 2.2 mW | met |
+| power_16 | Power, 16 points (power) | 0.383 mW |  |  | ≤ 1.32 mW | met |
+| power_ratio | Power ratio, 16 over 8 points (power) | 0.578 |  |  | ≤ 0.60 | met |
+| mult_late_charge | Drawn multiplier: charge missing when the window opens (mult_settle, extracted) | 0.133 % | 0.179 % | 0.092 % | ≤ 1 % | met |
 | model_agreement | Model against transistors | | | | ≤ 0.5 dB | not built, pending |
 | sequencer_bench, sequencer_reset, flow_* | Sequencer bench, reset test, flow | | | | | not built, pending |
 
 `signoff run signoff/lufdex.toml` ends in SIGNOFF OPEN: every failure is listed in
-`signoff/pending` with its reason.
-
-### Drawn multiplier cell
-
-`lufdex_mult_cell`, the Gilbert cell with its trim DAC, is drawn by
-`layout/lufdex_mult_cell.tcl` from the kit's device generators (`doc/lufdex_mult_layout.png`)
-and has a configuration of its own, `signoff/lufdex_mult.toml`. Its row holds the charge that
-the differential output current still lacks 7 ns after a full-scale coefficient step, when the
-integration window opens, against 1 % of a 50 ns piece. The figures come from the extracted
-layout, in `signoff run signoff/lufdex_mult.toml` on the circuit of commit d38a0f6, which ended
-in SIGNOFF PASS.
-
-| Check or row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
-|---|---|---|---|---|---|---|
-| drc | Errors in the kit's KLayout deck | 0 | | | 0 | met |
-| lvs | Magic extraction against the schematic | match | | | | met |
-| mult_late_charge | Charge missing after the window opens, share of a piece (mult_settle) | 0.13 % | 0.21 % | 0.069 % | ≤ 1 % | met |
-| | Settling to 1 % of full scale after the step (mult_settle), recorded | 9.6 ns | 10.8 ns | 8.2 ns | | |
-| faults | XQ4's drain strapped to qb (`tests/faults/quad_drain_swapped.patch`) | caught by lvs | | | | met |
-
-The cell takes 40,331 µm² (123.7 µm by 326.0 µm). The channel configuration,
-`signoff/lufdex.toml`, still simulates the cell's schematic, which no longer carries wire
-estimates.
+`signoff/pending` with its reason. `signoff run signoff/lufdex_mult.toml`, the drawn
+multiplier cell (`layout/lufdex_mult_cell.tcl`, picture in `doc/lufdex_mult_layout.png`),
+ends in SIGNOFF PASS: zero DRC errors, an LVS match, its row met at every corner and its
+planted layout fault (XQ4's drain strapped to qb) caught by LVS.
 
 ## Use
 
