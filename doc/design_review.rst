@@ -135,7 +135,8 @@ Second review
      - A trim code is valid only for the length at which it was measured, and must be
        reloaded with len16. Production trims each length.
      - The datasheet's ports table states the rule, and ``frame16`` trims at 16 points.
-       The offset bench at 16 points is not yet built.
+       ``offset16`` trims at 16 points and reads the offset at every corner (row
+       ``offset16_trimmed``, 2 samples a corner).
    * - S3
      - With chop at piece boundaries, the quad's coefficient-dependent offset does not
        cancel at bin 2 (8 points) or bin 4 (16 points).
