@@ -7,9 +7,9 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all seq gates layout layout-png wired cases requirements test check signoff frame8 crossings no-injector yield8 frame16-corners offset16-sweep clean
+.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 crossings no-injector yield8 frame16-corners offset16-sweep clean
 
-all: seq gates layout wired
+all: seq gates layout merged
 
 # SEQUENCER FOR d_cosim
 seq: $(SEQ)/lufdex_seq.vvp
@@ -56,14 +56,14 @@ build/requirements.stamp: requirements.txt
 	mkdir -p $(dir $@)
 	touch $@
 
-# MULTIPLIER CELL WITH WIRE LOADS
-# The channel runs simulate the cell's schematic with the wire loads of its drawn layout.
-wired: build/wired/lufdex_mult_cell.spice
+# DRAWN CELL FOR THE CHANNEL RUNS
+# signoff's extraction of the drawn cell, with the fingers of each device merged into one device
+# as in the schematic, and every extracted capacitance kept.
+merged: build/merged/lufdex_mult_cell.spice
 
-build/wired/lufdex_mult_cell.spice: spice/lufdex_mult_cell.spice spice/lufdex_mult_cell.wires
-	mkdir -p $(dir $@)
-	sed '/^\.ends lufdex_mult_cell/e cat spice/lufdex_mult_cell.wires' $< > $@
-	grep -q '^Cw_du ' $@
+build/merged/lufdex_mult_cell.spice: $(LAYOUT)/lufdex_mult_cell.gds spice/lufdex_mult_cell.spice tools/merge_fingers.py
+	signoff extract signoff/lufdex_mult.toml lufdex_mult_cell
+	$(PYTHON) tools/merge_fingers.py build/extracted/lufdex_mult_cell.spice $@
 
 # TEST FRAMES
 cases:

@@ -2,7 +2,8 @@ supply power over one running symbol at each length, gate-level sequencer
 .param len=0
 * Without gmin raised to 1e-10 the run stopped on 'timestep too small' at clk edges, at reltol
 * 1e-4 and 5e-4 and with the trapezoidal method. The leak it adds is under 0.1 nA a junction.
-.option reltol=1e-4 gmin=1e-10
+* The trapezoidal rule of the channel runs stopped at a clk edge here even with gmin raised.
+.option reltol=1e-3 gmin=1e-10 klu
 .param piece={50n*(1+len)}
 .param tp0={10.5n + (6/(1+len) + 16)*piece}
 .param tend={tp0 + (2+8)*(1+len)*piece + 1n}

@@ -1,7 +1,7 @@
 integrator reset from both ends of full scale, both lengths
 .param len=0
 * gmin at 1e-10, as in the power deck: clk edges otherwise risk 'timestep too small'.
-.option gmin=1e-10
+.option reltol=1e-3 gmin=1e-10 klu
 .param piece={50n*(1+len)} nup={6*(1+len)} vd=0.13 edge=100p lag=0.2n
 .param trel={10.5n + 6*(2-len)*50n + 10*piece}
 .param tr1={trel + nup*piece}

@@ -203,11 +203,17 @@ Drawn multiplier
 - **Extracted cell in the channel runs.** With the extracted cell in the channel
   configuration, ``reset`` at tt did not finish within 30 minutes, and with KLU it took
   13.7 minutes against 2.9 minutes for the schematic (``reset``, tt, machine shared with
-  other runs). The extraction has one device a finger, several times the schematic's device
-  count. The channel runs therefore still simulate the schematic, now with each net's
-  capacitance from the extraction of the drawn cell as its wire load
-  (``spice/lufdex_mult_cell.wires``), and the drawn cell's own row is judged on its
-  extraction. This is listed in ``signoff/pending``.
+  other runs). Magic's netlist has one device a finger and keeps the 83 shorted dummies, 327
+  transistors against the schematic's 80. The channel runs now simulate the same extraction
+  with the fingers of each device merged into one device and the dummies left out
+  (``tools/merge_fingers.py``, ``make merged``), which keeps every extracted capacitance and
+  every rppd segment. Without KLU its coupling capacitors made the factorisation 444 s of a
+  600 s one-symbol run, and with KLU the run took 78 s against 68 s for the schematic with
+  estimated wire loads. The drawn cell's own row is still judged on Magic's netlist.
+- **Offset of the drawn cell.** On the same one-symbol shorted run at tt (nominal, trim code
+  16) the extracted cell reads 2.45 mV of output bin against 1.97 mV for the schematic with
+  wire loads. The extra charge comes in through the coupling capacitors between the chop
+  lines and the outputs.
 
 Solver and corners
 ------------------
@@ -231,6 +237,84 @@ Solver and corners
   operating-point search and did not finish in 30 minutes, and the reset deck at sf, -20 C
   stopped on 'timestep too small' at clk. These are listed in ``signoff/pending`` until the
   crossings are run again on the final circuit.
+
+Simulation time
+---------------
+
+The clean-clone CI run of commit 61f21e0 took 430 core-minutes against a budget of 200, most of
+it in the channel runs of the offset benches. We looked at where a channel run's time goes
+before cutting anything.
+
+- **Where the time goes.** A one-symbol shorted run at tt (1.6 us of circuit time, 32 clock
+  periods) spent 89 % of its time loading the 536 PSP transistors of the channel, 222 of them
+  in the gates inside the blocks, at about four Newton iterations a time point. The time
+  points bunch in the 3 ns after each clock edge, where those gates switch: about 45 of the 55
+  points of each half period. Steps there are 10 to 30 ps long.
+- **Knobs that did nothing.** trtol 1, 20 and 50 gave the same time points to the last one,
+  because ngspice reduces trtol to 1 for a deck with XSPICE devices. bypass, itl4 and newtrunc
+  changed nothing either, and a 5 or 10 ns maximum step made Icarus report 'time reversal'.
+  Faster clock edges (0.2 ns) or a later sequencer output did not save time.
+- **Integration method.** The same run, two symbols (shorted, then a bin-1 carrier), at tt and
+  slow_cold, eight runs sharing the machine (output bins in mV, one sample of circuit time):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Options
+       - tt time (s)
+       - tt shorted
+       - tt carrier
+       - slow_cold time (s)
+       - slow_cold shorted
+       - slow_cold carrier
+     * - gear, reltol 1e-3
+       - 206
+       - 1.9484
+       - 106.631
+       - 222
+       - 1.2734
+       - 84.323
+     * - trap, reltol 1e-3, chgtol 3e-14
+       - 123
+       - 1.9578
+       - 106.627
+       - 129
+       - 1.2838
+       - 84.316
+     * - trap, reltol 1e-3, chgtol 5e-14
+       - 103
+       - 1.9195
+       - 106.611
+       - 116
+       - 1.2807
+       - 84.300
+     * - gear, reltol 1e-3, chgtol 5e-14
+       - 152
+       - 1.9597
+       - 106.621
+       - 149
+       - 1.2993
+       - 84.299
+
+  A one-symbol run at gear, reltol 1e-4 read 1.9483 mV. chgtol 1e-13 moved the shorted bin by
+  4 % and was not taken. The channel runs now use trap, reltol 1e-3 and chgtol 3e-14 (under
+  1 % of the shorted bin, 0.01 % of the carrier's). The offset bench at tt over two samples
+  read the same figures to within 0.4 uV before and after this change (trimmed 0.2520 to
+  0.4303 mV against 0.2523 to 0.4306 mV, bin 2 0.3114 to 0.3934 mV against 0.3111 to
+  0.3937 mV; ``signoff sim signoff/lufdex.toml offset --corner tt --samples 2``, schematic with
+  wire loads). The power deck stopped at a clk edge with trap even with gmin raised, so it
+  stays with gear at reltol 1e-3.
+- **KLU.** The same one-symbol run took 125 s with the default solver and 68 s with KLU
+  (schematic with wire loads, two runs side by side).
+- **'time reversal'.** With trap, one slow_cold trim run in four stopped with Icarus reporting
+  'time reversal': ngspice rejected a step that had ended on a clock event at the analog
+  clock's mid-edge, and the co-simulated sequencer cannot run backwards. The clock events now
+  fall where each analog edge starts, after the quiet half period, with the sequencer's outputs
+  delayed by the half edge, so they still switch 200 ps after the edge's 50 % point. A run that
+  still stops so is run again with gear.
+- **Runs a sample.** The trim's check run with the chosen codes gave no figure and is gone.
+  The clock now starts when the supply has ramped, so the six clock periods of the ramp no
+  longer cost edges, while the 16 reset cycles after it are unchanged.
 
 Headroom
 --------

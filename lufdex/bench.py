@@ -59,7 +59,7 @@ def _offset_mv(value: complex, gain: float, length: Length) -> float:
 def offset_bench(points: int):
     header, netlist, folder = _environment()
     length = Length(points)
-    result = trim.run_trim(length, header, netlist, folder, check=False)
+    result = trim.run_trim(length, header, netlist, folder)
 
     # BIN AT THE CORNER
     # At 8 points: shorted, one bin-1 carrier for the gain, shorted again, and shorted at bin 2

@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "lufdex_core.spice"
 SEQUENCER = ROOT / "build" / "seq" / "lufdex_seq.vvp"
 
-CLOCK_DELAY_S = 10e-9
 POWER_UP_S = 0.3e-6
+CLOCK_DELAY_S = POWER_UP_S + 10e-9  # the clock starts once the supply is up
 INPUT_CM_V = 0.65
 SOURCE_OHM = 1e3
 CLOCK_OHM = 50.0
@@ -31,12 +31,16 @@ _FATAL = re.compile(
 )
 
 
-# The channel runs take reltol 1e-3, not the project's 1e-4: on a two-symbol run at tt this took
-# 19 % fewer Newton iterations than reltol 5e-4 and moved the shorted bin by 0.2 uV and the
-# carrier's bin by under 0.01 %. reltol 2e-3 with vntol 10 uV saved 31 %, but stopped on
-# 'timestep too small' at a clk edge in two of eight slow_cold offset runs. A run that stops so
-# is run again at 1e-4, and then with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin).
-SOLVER_OPTIONS = ("reltol=1e-3", "reltol=1e-4", "reltol=1e-4 gmin=1e-10")
+# The channel runs integrate with the trapezoidal rule at reltol 1e-3 and a charge tolerance of
+# 3e-14 C, not the project's gear at reltol 1e-4. Nearly all of a run's time points sit in the
+# 3 ns after each clock edge, where the gates inside the blocks switch. On one-symbol runs at tt
+# and slow_cold this took 40 % less time than gear at reltol 1e-3, and moved the shorted bin by
+# under 1 % and the carrier's by under 0.01 % (doc/design_notes.rst). KLU keeps the coupling
+# capacitors of the drawn cell from making the factorisation most of the run. A run that stops
+# on 'timestep too small' or 'time reversal' is run again with gear, then at reltol 1e-4, then
+# with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin).
+SOLVER_OPTIONS = ("method=trap reltol=1e-3 chgtol=3e-14 klu", "reltol=1e-3 klu", "reltol=1e-4 klu",
+                  "reltol=1e-4 gmin=1e-10 klu")
 
 
 class SimulationError(RuntimeError):
@@ -93,9 +97,7 @@ class Run:
     @property
     def p0_edge_s(self) -> float:
         """First rising clk edge after reset_cycles full cycles of rst_n low with the supply up."""
-        piece = self.length.piece_s
-        first_after_power_up = int(np.ceil((POWER_UP_S - CLOCK_DELAY_S - EDGE_S / 2) / piece))
-        return CLOCK_DELAY_S + EDGE_S / 2 + (first_after_power_up + self.reset_cycles) * piece
+        return CLOCK_DELAY_S + EDGE_S / 2 + self.reset_cycles * self.length.piece_s
 
     @property
     def stop_s(self) -> float:
@@ -127,17 +129,20 @@ def _bits(code: int, width: int):
 
 
 def _pwl(name, plus, minus, times, volts, offset):
-    pairs = []
-    for t, v in zip(times + offset, volts):
-        pairs.append(f"{t:.6e} {INPUT_CM_V + v / 2:.6e}")
-    positive = "\n+ ".join(pairs)
-    pairs = [f"{t:.6e} {INPUT_CM_V - v / 2:.6e}" for t, v in zip(times + offset, volts)]
-    negative = "\n+ ".join(pairs)
-    return f"v{name}p {plus} 0 pwl(\n+ {positive})\nv{name}n {minus} 0 pwl(\n+ {negative})\n"
+    # The frame is a behavioural source, because every corner of a pwl voltage source is a
+    # breakpoint that restarts the time step, and the frame has one every 5 ns. Its pwl function
+    # extends the end segments linearly, so both ends are held flat.
+    times = np.concatenate(([0.0], times + offset, [times[-1] + offset + 1.0]))
+    volts = np.concatenate(([volts[0]], volts, [volts[-1]]))
+    offset = 0.0
+    positive = ",\n+ ".join(f"{t:.6e}, {INPUT_CM_V + v / 2:.6e}" for t, v in zip(times + offset, volts))
+    negative = ",\n+ ".join(f"{t:.6e}, {INPUT_CM_V - v / 2:.6e}" for t, v in zip(times + offset, volts))
+    return (f"b{name}p {plus} 0 v = pwl(time,\n+ {positive})\n"
+            f"b{name}n {minus} 0 v = pwl(time,\n+ {negative})\n")
 
 
 def sequencer_vectors(run: Run) -> str:
-    """clk, rst_n, len16 and bin as digital vectors, clk switching at the analog clock's 50 % points."""
+    """clk, rst_n, len16 and bin as digital vectors, clk switching where each analog clock edge starts."""
     piece = run.length.piece_s
     release = run.p0_edge_s - piece / 4  # mid clock-low, clear of both edges
     bins = run.bins()
@@ -152,7 +157,7 @@ def sequencer_vectors(run: Run) -> str:
     for symbol in range(1, run.symbols):
         if bins[symbol] != bins[symbol - 1]:
             events.append((run.code_change_s(symbol) + piece / 4, "bin", bins[symbol]))
-    edge, level = CLOCK_DELAY_S + EDGE_S / 2, 1
+    edge, level = CLOCK_DELAY_S, 1
     while edge < run.stop_s + piece:
         events.append((edge, "clk", level))
         edge += piece / 2
@@ -212,9 +217,12 @@ def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options:
 
     text.append("")
     text.append("* SEQUENCER")
-    # The RTL takes its inputs as scheduled digital events at the clock's mid-edge times. Inputs
-    # bridged from the analog clock reach Icarus at solver-dependent times, and a rejected
-    # time step then asks it to run backwards, which it cannot.
+    # The RTL takes its inputs as scheduled digital events, and Icarus cannot run backwards when
+    # ngspice rejects a time step that ended on one of them. Inputs bridged from the analog clock
+    # reach it at solver-dependent times, and events at the clock's mid-edge, where most steps
+    # are rejected, still stopped one slow_cold run in four with 'time reversal'. The clock
+    # events therefore fall where each analog edge starts, after the quiet half period, and the
+    # outputs are delayed by half the edge more, so they still switch 200 ps after its 50 % point.
     vectors = output.with_name(output.stem + "_inputs.txt")
     vectors.write_text(sequencer_vectors(run))
     text.append("adig [d_clk d_rstn d_len d_b3 d_b2 d_b1 d_b0] inputs")
@@ -224,7 +232,7 @@ def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options:
     digital = " ".join(f"d_{name}" for name in outputs)
     text.append(f"aseq [d_clk d_rstn d_len d_b3 d_b2 d_b1 d_b0] [{digital}] null sequencer")
     text.append(f'.model sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"] '
-                f'delay={CLOCK_TO_OUTPUT_S:.1e}')
+                f'delay={EDGE_S / 2 + CLOCK_TO_OUTPUT_S:.1e}')
     text.append(f"adac [{digital}] [{' '.join(outputs)}] bridge_out")
     text.append(f".model bridge_out dac_bridge(out_low=0 out_high={vdd:g} "
                 f"t_rise={BRIDGE_EDGE_S:.1e} t_fall={BRIDGE_EDGE_S:.1e})")
@@ -271,7 +279,7 @@ def simulate(run: Run, conditions: Conditions, netlist: Path, folder: Path, name
         problems = [line for line in log_text.splitlines() if _FATAL.search(line)]
         if result.returncode == 0 and not problems:
             return read_waveforms(output)
-        stalled = any("timestep too small" in line.lower() for line in problems)
+        stalled = any(re.search("timestep too small|time reversal", line, re.IGNORECASE) for line in problems)
         if stalled and attempt + 1 < len(SOLVER_OPTIONS):
             log_path.rename(folder / f"{name}_attempt{attempt + 1}.log")
             print(f"note: {name} stalled with {options}, run again with {SOLVER_OPTIONS[attempt + 1]}",

@@ -15,8 +15,7 @@ FULL_CODE = 31
 class TrimResult:
     code_i: int
     code_q: int
-    bins: dict            # code -> complex offset bin (V) read at the valid instant
-    check: complex | None # bin with the chosen codes, where the check run was made
+    bins: dict  # code -> complex offset bin (V) read at the valid instant
 
 
 def interpolate_code(code_a: int, value_a: float, code_b: int, value_b: float) -> int:
@@ -45,8 +44,8 @@ def carrier_gain(bins, test_frame: frame.Frame, silent: int, carrier: int) -> fl
     return abs(bins[carrier] - bins[silent]) / abs(ideal[carrier])
 
 
-def run_trim(length: Length, header: str, netlist, folder, check=True, k=1, prefix="trim") -> TrimResult:
-    """Codes A and B on two shorted symbols of one run, then, with check, a run with the chosen codes."""
+def run_trim(length: Length, header: str, netlist, folder, k=1, prefix="trim") -> TrimResult:
+    """Codes A and B on two shorted symbols of one run; the code of each side brings its line through zero."""
     conditions = channel.Conditions(header, temp=TRIM_TEMP_C, vdd=TRIM_VDD_V)
     vdd = conditions.supply()
 
@@ -57,10 +56,4 @@ def run_trim(length: Length, header: str, netlist, folder, check=True, k=1, pref
 
     code_i = interpolate_code(CODES[0], bins[CODES[0]].real, CODES[1], bins[CODES[1]].real)
     code_q = interpolate_code(CODES[0], bins[CODES[0]].imag, CODES[1], bins[CODES[1]].imag)
-    if not check:
-        return TrimResult(code_i, code_q, bins, None)
-
-    run = channel.Run(length, k=k, trim_i=code_i, trim_q=code_q, symbols=1)
-    waves = channel.simulate(run, conditions, netlist, folder, f"{prefix}_check")
-    values, _ = channel.read_bins(waves, length, 1, vdd)
-    return TrimResult(code_i, code_q, bins, values[0])
+    return TrimResult(code_i, code_q, bins)

@@ -1,8 +1,10 @@
+import re
+
 import numpy as np
 import pytest
 
 from lufdex import channel, frame, metrics, reference, trim
-from lufdex.timing import GUARD_S, Length
+from lufdex.timing import EDGE_S, GUARD_S, Length
 
 
 # REFERENCE INTEGRATION
@@ -217,7 +219,7 @@ def test_sequencer_vectors_release_reset_before_p0():
     assert run.p0_edge_s - Length(8).piece_s / 2 < release < run.p0_edge_s
     rises = [float(row[0]) for previous, row in zip(rows, rows[1:]) if previous[1] == "0s" and row[1] == "1s"]
     first_after = min(edge for edge in rises if edge > release)
-    assert first_after == pytest.approx(run.p0_edge_s)
+    assert first_after == pytest.approx(run.p0_edge_s - EDGE_S / 2)
 
 
 def test_bin_bits_reach_the_vectors_msb_first():
@@ -247,7 +249,7 @@ def test_bin_changes_between_clock_edges_in_p1():
     assert [bits for _, bits in changes] == [["0s", "0s", "1s", "0s"], ["0s", "0s", "0s", "1s"]]
     expected = [run.code_change_s(1) + length.piece_s / 4, run.code_change_s(3) + length.piece_s / 4]
     assert [time for time, _ in changes] == pytest.approx(expected)
-    edges = [float(row[0]) for previous, row in zip(rows, rows[1:]) if previous[1] != row[1]]
+    edges = [float(row[0]) + EDGE_S / 2 for previous, row in zip(rows, rows[1:]) if previous[1] != row[1]]
     assert min(abs(edge - time) for edge in edges for time in expected) >= length.piece_s / 4 - 1e-12
     with pytest.raises(ValueError):
         channel.Run(length, k=(1, 2), symbols=3).bins()
@@ -267,3 +269,15 @@ def test_trim_codes_are_complementary():
     assert sum(trim.CODES) == trim.FULL_CODE
     bins = {trim.CODES[1]: 3.0 + 1.0j, trim.CODES[0]: -1.0 - 3.0j}
     assert trim.mid_scale_bin(bins) == pytest.approx(1.0 - 1.0j)
+
+
+def test_frame_source_holds_both_ends():
+    times = np.array([0.0, 5e-9, 10e-9])
+    volts = np.array([0.02, -0.04, 0.01])
+    positive = channel._pwl("in", "srcp", "srcn", times, volts, 1e-6).split("\nbinn ")[0]
+    assert positive.startswith("binp srcp 0 v = pwl(time,")
+    numbers = [float(word) for word in re.findall(r"[-+]?\d[\d.]*e[-+]\d+", positive)]
+    pairs = list(zip(numbers[::2], numbers[1::2]))
+    assert pairs[0] == pytest.approx((0.0, channel.INPUT_CM_V + 0.01))
+    assert pairs[1] == pytest.approx((1e-6, channel.INPUT_CM_V + 0.01))
+    assert pairs[-1][0] > 1e-6 + 10e-9 and pairs[-1][1] == pytest.approx(channel.INPUT_CM_V + 0.005)

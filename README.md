@@ -95,7 +95,7 @@ tables into `doc/`: `make crossings` (the short benches at crossed corners), `ma
 | `tools/extblock.py`, `tools/layout_png.py` | add EXTBlock over the rppd bodies of the built GDS, draw its picture |
 | `tools/corner_runs.py` | runs the benches at crossed corners (`make crossings`) and without the start-up injector (`make no-injector`) |
 | `tools/sweeps.toml`, `tools/sweep_table.py` | the configuration of the recorded sweeps and the writer of their tables in `doc/` |
-| `spice/lufdex_mult_cell.wires` | wire loads of the drawn cell, which the channel runs add to its schematic |
+| `tools/merge_fingers.py` | merges the fingers of the drawn cell's extraction into the schematic's devices for the channel runs |
 | `tests/faults/` | planted faults, one patch each |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and bench run times |
