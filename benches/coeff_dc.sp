@@ -1,4 +1,5 @@
 coefficient generator, line levels and supply current
+.include ../spice/lufdex_coeff.spice
 
 * SUPPLY AND BIAS
 vvdd vdd 0 {vdd}
@@ -39,7 +40,7 @@ xq0_cq_n qd_cq_n cq_n qs 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.
 xq1_cq_n qd_cq_n cq_n qs 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
-save ci_p ci_n cq_p cq_n xc.vc xc.rep_source xc.lo0 xc.level ib i(vvdd) i(vqd_ci_p) i(vqd_ci_n)
+save ci_p ci_n cq_p cq_n xc.xlines.vc xc.xlines.rep_source xc.xlines.lo0 xc.level ib i(vvdd) i(vqd_ci_p) i(vqd_ci_n)
 tran 0.1n 2200n
 let di = v(ci_p) - v(ci_n)
 let dq = v(cq_p) - v(cq_n)
@@ -91,14 +92,14 @@ meas tran dis01 find di at=1999n
 meas tran dqs01 find dq at=1999n
 meas tran dis40 find di at=2199n
 meas tran dqs40 find dq at=2199n
-meas tran vc8 find v(xc.vc) at=1299n
-meas tran vc16 find v(xc.vc) at=2199n
+meas tran vc8 find v(xc.xlines.vc) at=1299n
+meas tran vc16 find v(xc.xlines.vc) at=2199n
 meas tran vib8 find v(ib) at=1299n
-meas tran foot8 find v(xc.lo0) at=1299n
-meas tran foot16 find v(xc.lo0) at=2199n
+meas tran foot8 find v(xc.xlines.lo0) at=1299n
+meas tran foot16 find v(xc.xlines.lo0) at=2199n
 meas tran level8 find v(xc.level) at=1299n
 meas tran level16 find v(xc.level) at=2199n
-meas tran vsrc8 find v(xc.rep_source) at=1299n
+meas tran vsrc8 find v(xc.xlines.rep_source) at=1299n
 meas tran iq8 find i(vqd_ci_p) at=1299n
 meas tran iqn8 find i(vqd_ci_n) at=1299n
 meas tran idd8 avg i(vvdd) from=1249n to=1299n

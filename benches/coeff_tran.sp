@@ -1,4 +1,5 @@
 coefficient generator, line settling
+.include ../spice/lufdex_coeff.spice
 
 * SUPPLY AND BIAS
 vvdd vdd 0 {vdd}
@@ -40,7 +41,7 @@ xq1_cq_n qd cq_n qs 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u p
 .control
 * Settling is counted from the chop input edge to the last time the difference is more than 1% of
 * full scale away from its final value. tau comes from the 10% and 90% crossings.
-save ci_p ci_n cq_p cq_n xc.hi0 xc.hi2 xc.mid
+save ci_p ci_n cq_p cq_n xc.xlines.hi0 xc.xlines.hi2 xc.xlines.mid
 tran 20p 1000n
 let di = v(ci_p) - v(ci_n)
 let dq = v(cq_p) - v(cq_n)
@@ -212,9 +213,9 @@ meas tran nq14 min cmq from=950n to=970n
 let cmstep = max(cmstep, max(xq14 - rq14, rq14 - nq14))
 
 * TAP DISTURBANCE
-meas tran hiref find v(xc.hi0) at=199n
-meas tran himax max v(xc.hi0) from=200n to=500n
-meas tran himin min v(xc.hi0) from=200n to=500n
+meas tran hiref find v(xc.xlines.hi0) at=199n
+meas tran himax max v(xc.xlines.hi0) from=200n to=500n
+meas tran himin min v(xc.xlines.hi0) from=200n to=500n
 
 * FIGURES
 let tau_ns = 1e9*max(taui8, tauq8)

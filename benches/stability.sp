@@ -13,9 +13,17 @@ rinp src inp 1k
 rinn src inn 1k
 vclk clk 0 0
 
-* BIAS AND COEFFICIENTS
+* BIAS
 xbias len16 ib_mi ib_mq ib_c ib_oi ib_oq it_i it_q vcm_sum vcm_out vdd 0 lufdex_bias
-xcoeff high low low low low low high low low low low low low len16 ib_c ci_p ci_n cq_p cq_n vdd 0 lufdex_coeff
+
+* COEFFICIENTS, LEVEL LOOP OPENED
+* The coefficient generator is built from its two cells, with the probe between the level
+* amplifier and the injector's gate.
+xcoeff high low low low low low high low low low low low low len16 ib_c ci_p ci_n cq_p cq_n
++ coeff_pbias replica_drain level_gate vdd 0 lufdex_coeff_lines
+xlevel level replica_drain ib_c coeff_pbias vdd 0 lufdex_coeff_level
+vtl level_gate level dc 0 ac 0
+itl 0 level dc 0 ac 0
 
 * I PATH, OPENED
 * The multiplier and the integrator are built from their own subcells so that each loop can be
@@ -124,11 +132,14 @@ foreach len 0 1
   let m_ota[3] = @n.xiq.xamplifier.xmc1.nsg13_lv_pmos[vds] - @n.xiq.xamplifier.xmc1.nsg13_lv_pmos[vdss]
   let m_ota[4] = @n.xiq.xamplifier.xmn1.nsg13_lv_nmos[vds] - @n.xiq.xamplifier.xmn1.nsg13_lv_nmos[vdss]
   let m_ota[5] = @n.xiq.xamplifier.xms1.nsg13_lv_nmos[vds] - @n.xiq.xamplifier.xms1.nsg13_lv_nmos[vdss]
-  let m_coeff = vector(4)
+  let m_coeff = vector(7)
   let m_coeff[0] = @n.xcoeff.xmfqp0.nsg13_lv_pmos[vds] - @n.xcoeff.xmfqp0.nsg13_lv_pmos[vdss]
   let m_coeff[1] = @n.xcoeff.xmfqp1.nsg13_lv_pmos[vds] - @n.xcoeff.xmfqp1.nsg13_lv_pmos[vdss]
   let m_coeff[2] = @n.xcoeff.xmr2.nsg13_lv_nmos[vds] - @n.xcoeff.xmr2.nsg13_lv_nmos[vdss]
   let m_coeff[3] = @n.xcoeff.xmk0.nsg13_lv_nmos[vds] - @n.xcoeff.xmk0.nsg13_lv_nmos[vdss]
+  let m_coeff[4] = @n.xcoeff.xmx0.nsg13_lv_pmos[vds] - @n.xcoeff.xmx0.nsg13_lv_pmos[vdss]
+  let m_coeff[5] = @n.xlevel.xmk1.nsg13_lv_nmos[vds] - @n.xlevel.xmk1.nsg13_lv_nmos[vdss]
+  let m_coeff[6] = @n.xlevel.xmk2.nsg13_lv_nmos[vds] - @n.xlevel.xmk2.nsg13_lv_nmos[vdss]
   let m_bias = vector(8)
   let m_bias[0] = @n.xbias.xmn2.nsg13_lv_nmos[vds] - @n.xbias.xmn2.nsg13_lv_nmos[vdss]
   let m_bias[1] = @n.xbias.xmp2.nsg13_lv_pmos[vds] - @n.xbias.xmp2.nsg13_lv_pmos[vdss]
@@ -158,7 +169,7 @@ foreach len 0 1
   * LOOP GAINS
   * One loop is excited at a time, first by its series voltage sources, then by its shunt
   * current sources, and the two runs are combined by Tian's formula.
-  foreach loop 1 2 3
+  foreach loop 1 2 3 4
     if $loop = 1
       alter vtp acmag=1
       alter vtn acmag=1
@@ -168,6 +179,9 @@ foreach len 0 1
     end
     if $loop = 3
       alter vtm acmag=1
+    end
+    if $loop = 4
+      alter vtl acmag=1
     end
     ac dec 40 100k 10g
     if $loop = 1
@@ -179,11 +193,15 @@ foreach len 0 1
     if $loop = 3
       let tv = -v(gla)/v(glc)
     end
+    if $loop = 4
+      let tv = -v(level)/v(level_gate)
+    end
     set plot_v = $curplot
     alter vtp acmag=0
     alter vtn acmag=0
     alter vtc acmag=0
     alter vtm acmag=0
+    alter vtl acmag=0
 
     if $loop = 1
       alter itp acmag=1
@@ -195,6 +213,9 @@ foreach len 0 1
     if $loop = 3
       alter itm acmag=1
     end
+    if $loop = 4
+      alter itl acmag=1
+    end
     ac dec 40 100k 10g
     if $loop = 1
       let ti = -(1 + i(vtp))/i(vtp)
@@ -205,10 +226,14 @@ foreach len 0 1
     if $loop = 3
       let ti = -(1 + i(vtm))/i(vtm)
     end
+    if $loop = 4
+      let ti = -(1 + i(vtl))/i(vtl)
+    end
     alter itp acmag=0
     alter itn acmag=0
     alter itc acmag=0
     alter itm acmag=0
+    alter itl acmag=0
 
     * The unwrapped phase is moved by whole turns so that it starts in (-180, 180] at 100 kHz.
     let t = ({$plot_v}.tv*ti - 1)/({$plot_v}.tv + ti + 2)
@@ -237,8 +262,25 @@ foreach len 0 1
       echo "sum_cm_pm_deg = $&pm"
       echo "sum_cm_ugf_mhz = $&ugf_mhz"
     end
+    if $loop = 4
+      set level_pm_{$len} = "$&pm"
+      if $len = 0
+        echo "level_pm8_deg = $&pm"
+      else
+        echo "level_pm16_deg = $&pm"
+      end
+      echo "level_ugf_mhz = $&ugf_mhz"
+      echo "level_loop_100khz_db = $&low_db"
+    end
     wrdata stab_{$len}_{$loop}.txt g p
   end
 end
+
+* WORSE LENGTH OF THE LEVEL LOOP
+let level_pm = vector(2)
+let level_pm[0] = $level_pm_0
+let level_pm[1] = $level_pm_1
+let level_pm_deg = vecmin(level_pm)
+echo "level_pm_deg = $&level_pm_deg"
 .endc
 .end

@@ -39,10 +39,14 @@ Departures from the plan
 - **Replica source.** The replica quad device's source is held by a supply divider with a
   small current term (0.245 to 0.258 V over the corners in ``coeff_dc``), not by a current
   times a resistor, which would follow the bias current.
-- **Integrator sub-cells.** ``lufdex_integ`` is built from ``lufdex_integ_ota``,
-  ``lufdex_integ_cmfb`` and ``lufdex_integ_feedback``, and ``lufdex_mult`` from
-  ``lufdex_mult_cell`` and ``lufdex_mult_cmamp``, so that the stability bench can open each
-  loop at a gate node.
+- **Sub-cells.** ``lufdex_integ`` is built from ``lufdex_integ_ota``,
+  ``lufdex_integ_cmfb`` and ``lufdex_integ_feedback``, ``lufdex_mult`` from
+  ``lufdex_mult_cell`` and ``lufdex_mult_cmamp``, and ``lufdex_coeff`` from
+  ``lufdex_coeff_lines`` and ``lufdex_coeff_level`` (the level loop's amplifier), so that the
+  stability bench can open each loop at a gate node. The level loop lies wholly inside the
+  coefficient generator, and the bench reaches a cell only through an instance of a listed
+  cell, so the two coefficient parts are listed cells and ``lufdex_coeff`` is a level above
+  them, included by the decks like ``lufdex_mult``.
 - **CMFB reference.** The switched-capacitor CMFB takes its reference level from the OTA's ib
   diode, which sits at the sinks' current density, rather than from a branch of its own.
 - **Integrator current.** 126 uA at 8 points (``integ_ac``, tt) against 300 uA planned, with
@@ -248,6 +252,15 @@ Headroom
   10.7 ns at 16 points (``coeff_tran``, tt).
 - **Replica current 20 to 30 % high.** The uncascoded reference sink on ``level`` followed its
   drain voltage, which moved V_c by 12 mV. A cascode on the PMOS bias line (XMK2) fixed it.
+- **Level loop margin.** The stability bench opens the level loop at the injector's gate.
+  Its phase margin is lowest at the cold end: 59.6 deg at slow_cold (16 points), against
+  66.2 deg at tt and 77.4 deg at fast_hot, with unity-gain frequencies of 0.9 to 1.5 MHz. At
+  sf, -20 C, 1.26 V, outside the locked corners, it is 51.9 deg at 2.4 MHz, and doubling XCY
+  to 0.52 pF gave 64.2 deg there. XCY stays at 0.26 pF, because the locked corners meet
+  55 deg and 0.4 pF once stopped the reset bench at a clk edge (below). These are schematic
+  runs of ``stability`` on the circuit of this change. The crossing ran in a configuration
+  outside CI, started from the slow_cold operating point, because the deck's own starting
+  guesses do not bring the operating point through there.
 - **OTA fold sources and sinks.** Their V_DS is the difference of two V_SG (or V_GS): the
   cascode-bias diode's and the cascode's. The long diodes lost more V_SG than the cascodes when
   the bias halved, so the fold sources sat at 0.16 V at 16 points against a V_DSAT of 0.18 V.

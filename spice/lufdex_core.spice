@@ -1,4 +1,5 @@
 .include lufdex_mult.spice
+.include lufdex_coeff.spice
 
 .subckt lufdex_core inp inn clk len16 sel_i0 sel_i1 sel_i2 sel_i3 sel_i4 neg_i sel_q0 sel_q1 sel_q2 sel_q3 sel_q4 neg_q chop rst_int
 + trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 outip outin outqp outqn vdd vss
