@@ -42,7 +42,7 @@ CROSSINGS = [
 # Longest first, so that the two lanes finish close together.
 BENCHES = {
     "reset": ["residual_pct", "r_out_ohm"],
-    "stability": ["ota_pm_deg", "cm_pm_deg", "headroom_mult_v", "headroom_ota_v",
+    "stability": ["ota_pm_deg", "cm_pm_deg", "level_pm_deg", "headroom_mult_v", "headroom_ota_v",
                   "headroom_coeff_v", "headroom_bias_v"],
     "mult_dc": ["g8_uav", "ratio_16_8", "tail_margin_v", "fold_margin_v", "sink_margin_v",
                 "load_margin_v", "quad_gate_margin_v"],
@@ -53,13 +53,9 @@ BENCHES = {
 }
 
 # EXTRA ROWS
-# Rows of our own for these runs alone, so that signoff judges the headroom and the
-# integrator's own margins too. They are not part of the sign-off.
+# Rows of our own for these runs alone, so that signoff judges the integrator's own margins
+# too. They are not part of the sign-off.
 EXTRA_ROWS = [
-    ("headroom_mult", "stability.headroom_mult_v", "min", 0.05, "V"),
-    ("headroom_ota", "stability.headroom_ota_v", "min", 0.05, "V"),
-    ("headroom_coeff", "stability.headroom_coeff_v", "min", 0.05, "V"),
-    ("headroom_bias", "stability.headroom_bias_v", "min", 0.05, "V"),
     ("integ_ota_phase_margin", "integ_ac.ota_pm_deg", "min", 55, "deg"),
     ("integ_cm_phase_margin", "integ_ac.cm_pm_deg", "min", 55, "deg"),
 ]
@@ -280,11 +276,11 @@ def write_doc(record):
         "headroom. The skewed processes run with typical passives at 1.14 V, where headroom "
         "binds, at both ends of the temperature range.", "",
         "Rows", "----", "",
-        "signoff judges every figure against the locked rows that apply at every corner "
-        "(phase margins at least 55 deg, reset residual at most 0.5 %, start-up at most 2 us "
-        "with both ramps settled). It also judges rows of our own, which hold only for these "
-        "runs: every ``headroom_*_v`` figure at least 0.05 V, and the integrator bench's own phase margins "
-        "at least 55 deg. A figure shows the least and the greatest value that the bench "
+        "signoff judges every figure against the rows of the sign-off that apply at every "
+        "corner (phase margins at least 55 deg, every ``headroom_*_v`` figure at least 0.05 V, "
+        "reset residual at most 0.5 %, start-up at most 2 us with both ramps settled). It also "
+        "judges rows of our own, which hold only for these runs: the integrator bench's own "
+        "phase margins at least 55 deg. A figure shows the least and the greatest value that the bench "
         "printed, over both lengths, both loops or both ramps. dead_time_us and settled_dead "
         "come from the start from the dead state and have no row.", "",
         "Results", "-------", "",
