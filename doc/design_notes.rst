@@ -316,6 +316,12 @@ before cutting anything.
   fall where each analog edge starts, after the quiet half period, with the sequencer's outputs
   delayed by the half edge, so they still switch 200 ps after the edge's 50 % point. A run that
   still stops so is run again with gear.
+- **Trapezoidal stalls at clk.** In the first whole run with trap, two of eight tt trim runs
+  and one of three frame8 runs stopped on 'timestep too small' with clk as the trouble node,
+  and were run again with gear. The bench drove clk through 50 ohm into a few femtofarads of
+  gates, a node of a few picoseconds that trap cannot step over. With the clock source on clk
+  directly, one of those trim runs (tt, seed 5) ran through and read -19.750 and 12.472 mV at
+  codes 8 and 23 against -19.743 and 12.543 mV from its gear rerun.
 - **Runs a sample.** The trim's check run with the chosen codes gave no figure and is gone.
   The clock now starts when the supply has ramped, so the six clock periods of the ramp no
   longer cost edges, while the 16 reset cycles after it are unchanged.

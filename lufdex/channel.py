@@ -18,7 +18,6 @@ POWER_UP_S = 0.3e-6
 CLOCK_DELAY_S = POWER_UP_S + 10e-9  # the clock starts once the supply is up
 INPUT_CM_V = 0.65
 SOURCE_OHM = 1e3
-CLOCK_OHM = 50.0
 LOAD_F = 0.5e-12
 BRIDGE_EDGE_S = 100e-12
 CLOCK_TO_OUTPUT_S = 200e-12
@@ -186,9 +185,10 @@ def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options:
     text.append("* SUPPLY AND CONTROLS")
     text.append("* Every run starts from power-up, so the CMFB capacitors start discharged.")
     text.append(f"vdd vdd 0 pwl(0 0 {POWER_UP_S:.4e} {{vdd}})")
-    text.append(f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_DELAY_S:.4e} {EDGE_S:.1e} {EDGE_S:.1e} "
+    # The clock source drives clk directly. Through 50 ohm, clk was a node of a few ps that
+    # stopped one trapezoidal run in four on 'timestep too small' at an edge.
+    text.append(f"vclk clk 0 pulse(0 {{vdd}} {CLOCK_DELAY_S:.4e} {EDGE_S:.1e} {EDGE_S:.1e} "
                 f"{piece / 2 - EDGE_S:.4e} {piece:.4e})")
-    text.append(f"rclk clk_src clk {CLOCK_OHM:g}")
     text.append(f"vlen len16 0 {vdd * length.len16:g}")
     for side in ("i", "q"):
         codes = run.codes(side)
