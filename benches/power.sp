@@ -1,9 +1,8 @@
 supply power over one running symbol at each length, gate-level sequencer
 .param len=0
-* Without gmin raised to 1e-10 the run stopped on 'timestep too small' at clk edges, at reltol
-* 1e-4 and 5e-4 and with the trapezoidal method. The leak it adds is under 0.1 nA a junction.
-* The trapezoidal rule of the channel runs stopped at a clk edge here even with gmin raised.
-.option reltol=1e-3 gmin=1e-10 klu
+* The channel runs' options (lufdex/channel.py). gmin at 1e-10 (under 0.1 nA a junction) was
+* needed while clk came through 50 ohm.
+.option method=trap xmu=0.45 reltol=1e-3 chgtol=3e-14 gmin=1e-10 klu
 .param piece={50n*(1+len)}
 .param tp0={10.5n + (6/(1+len) + 16)*piece}
 .param tend={tp0 + (2+8)*(1+len)*piece + 1n}
@@ -11,8 +10,7 @@ supply power over one running symbol at each length, gate-level sequencer
 * SUPPLY, CLOCK AND CONTROLS
 * Reset is released a quarter period before the P0 edge, 16 clock cycles after the supply is up.
 vdd vdd 0 pwl(0 0 0.3u {vdd})
-vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
-rclk clk_src clk 50
+vclk clk 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
 vrst rst_n 0 pwl(0 0 {tp0-piece/4} 0 {tp0-piece/4+1n} {vdd})
 vlen len16 0 {len*vdd}
 vbin0 bin0 0 {vdd}

@@ -1,7 +1,7 @@
 integrator reset from both ends of full scale, both lengths
 .param len=0
-* gmin at 1e-10, as in the power deck: clk edges otherwise risk 'timestep too small'.
-.option reltol=1e-3 gmin=1e-10 klu
+* The channel runs' options (lufdex/channel.py), with gmin at 1e-10 as in the power deck.
+.option method=trap xmu=0.45 reltol=1e-3 chgtol=3e-14 gmin=1e-10 klu
 .param piece={50n*(1+len)} nup={6*(1+len)} vd=0.13 edge=100p lag=0.2n
 .param trel={10.5n + 6*(2-len)*50n + 10*piece}
 .param tr1={trel + nup*piece}
@@ -14,8 +14,7 @@ integrator reset from both ends of full scale, both lengths
 * vd = 0.12 V slow_cold stopped at 0.298 V, short of full scale), then
 * reset is asserted and the coefficient goes to zero on the same clock edge, as the sequencer does.
 vdd vdd 0 pwl(0 0 0.3u {vdd})
-vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
-rclk clk_src clk 50
+vclk clk 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
 vlen len16 0 {len*vdd}
 vinp srcp 0 pwl(0 {0.65+vd/2} {tb-piece} {0.65+vd/2} {tb-piece+1n} {0.65-vd/2})
 vinn srcn 0 pwl(0 {0.65-vd/2} {tb-piece} {0.65-vd/2} {tb-piece+1n} {0.65+vd/2})

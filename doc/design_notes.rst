@@ -322,6 +322,11 @@ before cutting anything.
   gates, a node of a few picoseconds that trap cannot step over. With the clock source on clk
   directly, one of those trim runs (tt, seed 5) ran through and read -19.750 and 12.472 mV at
   codes 8 and 23 against -19.743 and 12.543 mV from its gear rerun.
+- **Trapezoidal stall at inp.** A 16-point trim run (tt, seed 1) then stopped at 4.81 us with
+  inp, the input node behind 1 kohm, as the trouble node, in every repeat. With xmu 0.45,
+  which damps the trapezoidal rule slightly, it ran through and read -18.851 and 19.138 mV at
+  codes 8 and 23, against -18.850 and 19.179 mV from gear (xmu 0.4: -18.806 and 19.114 mV).
+  The channel runs and the power and reset decks now take xmu 0.45.
 - **Runs a sample.** The trim's check run with the chosen codes gave no figure and is gone.
   The clock now starts when the supply has ramped, so the six clock periods of the ramp no
   longer cost edges, while the 16 reset cycles after it are unchanged.

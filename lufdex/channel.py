@@ -35,10 +35,11 @@ _FATAL = re.compile(
 # 3 ns after each clock edge, where the gates inside the blocks switch. On one-symbol runs at tt
 # and slow_cold this took 40 % less time than gear at reltol 1e-3, and moved the shorted bin by
 # under 1 % and the carrier's by under 0.01 % (doc/design_notes.rst). KLU keeps the coupling
-# capacitors of the drawn cell from making the factorisation most of the run. A run that stops
+# capacitors of the drawn cell from making the factorisation most of the run. xmu 0.45 damps
+# the trapezoidal rule slightly: pure trap stalled at an input node of a 16-point run. A run that stops
 # on 'timestep too small' or 'time reversal' is run again with gear, then at reltol 1e-4, then
 # with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin).
-SOLVER_OPTIONS = ("method=trap reltol=1e-3 chgtol=3e-14 klu", "reltol=1e-3 klu", "reltol=1e-4 klu",
+SOLVER_OPTIONS = ("method=trap xmu=0.45 reltol=1e-3 chgtol=3e-14 klu", "reltol=1e-3 klu", "reltol=1e-4 klu",
                   "reltol=1e-4 gmin=1e-10 klu")
 
 
