@@ -92,9 +92,8 @@ Production trim
 
 With the input shorted, at 27 C and 1.2 V, the channel runs the normal coefficient sequence.
 The absolute bin of I and of Q is read at the valid instant with codes 8 and 23, whose DAC
-currents are exactly opposite, the code that brings each through zero is interpolated, and
-one more run checks it. Each length is trimmed on its own, and its code is loaded with
-len16.
+currents are exactly opposite, and the code that brings each through zero is interpolated.
+Each length is trimmed on its own, and its code is loaded with len16.
 
 The trim unit is taken from a reference in lufdex_bias that drives a supply fraction (vdd/9)
 across an rppd, not from the constant-gm bias. The offset that the trim cancels is mostly the
