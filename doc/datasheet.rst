@@ -262,8 +262,7 @@ Not met yet
 model, the sequencer's bench, reset test and flow, and their faults are not built; the
 channel rows simulate the multiplier's schematic with its drawn wire loads rather than its
 extraction; the crossed corners and the recorded sweeps have not run on this circuit; the
-power ratio keeps 3.7 % of margin against the 5 % asked; and the coefficient generator's
-level loop has no stability row yet.
+power ratio keeps 3.7 % of margin against the 5 % asked.
 
 .. image:: frame8_outputs.png
 

@@ -336,15 +336,72 @@ Headroom
   10.7 ns at 16 points (``coeff_tran``, tt).
 - **Replica current 20 to 30 % high.** The uncascoded reference sink on ``level`` followed its
   drain voltage, which moved V_c by 12 mV. A cascode on the PMOS bias line (XMK2) fixed it.
-- **Level loop margin.** The stability bench opens the level loop at the injector's gate.
-  Its phase margin is lowest at the cold end: 59.6 deg at slow_cold (16 points), against
-  66.2 deg at tt and 77.4 deg at fast_hot, with unity-gain frequencies of 0.9 to 1.5 MHz. At
-  sf, -20 C, 1.26 V, outside the locked corners, it is 51.9 deg at 2.4 MHz, and doubling XCY
-  to 0.52 pF gave 64.2 deg there. XCY stays at 0.26 pF, because the locked corners meet
-  55 deg and 0.4 pF once stopped the reset bench at a clk edge (below). These are schematic
-  runs of ``stability`` on the circuit of this change. The crossing ran in a configuration
-  outside CI, started from the slow_cold operating point, because the deck's own starting
-  guesses do not bring the operating point through there.
+- **Level loop margin at the crossings.** The stability bench opens the level loop at the
+  injector's gate. With 0.26 pF alone on ``level``, the loop met its row at the locked corners
+  but gave 51.9 deg at sf, -20 C, 1.26 V. There the slow replica NMOS and the fast injector
+  PMOS raise the unity-gain frequency from about 1.4 to 2.4 MHz, close to the second pole.
+  That pole is the string foot, 18 kohm against the 1.8 pF of the decoupled taps, near 5 MHz.
+  Doubling XCY to 0.52 pF gave 64.2 deg there, but it halves the loop's bandwidth, and V_c
+  then took 1.41 us at tt and 1.52 us at slow_cold to settle within 0.1 % after power-up,
+  past the start of symbol 0 at 1.1 us (bias and coefficient generator alone, see below).
+  XCY is now 0.18 pF in series with XRZ, 154 kohm of rppd, whose zero near 6 MHz cancels the
+  foot's pole. Both time constants are rppd against cmim, so the zero follows the pole over
+  the passives' corners (sf, -20 C, 1.26 V gave 64.8 deg with wcs passives and 65.0 deg with
+  typical ones, level loop alone).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Phase margin, 0.26 pF (deg)
+       - Phase margin, now (deg)
+       - V_c settling, 0.26 pF (us)
+       - V_c settling, now (us)
+     * - tt
+       - 66.2
+       - 73.9
+       - 0.77
+       - 0.64
+     * - slow_cold
+       - 59.6
+       - 69.7
+       - 0.97
+       - 0.72
+     * - fast_hot
+       - 77.4
+       - 82.2
+       - 0.75
+       - 0.73
+     * - sf, -20 C, 1.26 V
+       - 51.9
+       - 65.0
+       - -
+       - -
+     * - fs, -20 C, 1.26 V
+       - 66.4
+       - 74.0
+       - -
+       - -
+
+  The phase margins are the worse of both lengths, from ``signoff sim signoff/lufdex.toml
+  stability`` on the schematic. The crossings ran in a configuration under ``build/`` that
+  includes the sign-off configuration and adds the corners, as ``make crossings`` does. With
+  0.26 pF the deck's own operating point failed at sf, -20 C, so its 51.9 deg came from a
+  copy started from the slow_cold operating point. Now it converges there. At fs, -20 C it
+  still falls back to a transient search, so both fs figures come from the level loop with
+  the bias and the coefficient generator alone, opened as in ``stability``. That deck read
+  every other corner within 0.01 deg of the whole one.
+
+  The settling time runs from t = 0 until V_c stays within 0.1 % of its value at 5 us, in a
+  deck outside CI that powers the channel core as the channel runs do (0.3 us ramp, clock
+  from 0.31 us, sequencer outputs held as in reset). The coefficient lines settle with V_c,
+  within 1 ns. The 0.52 pF figures come from the same deck with the bias and the coefficient
+  generator alone, which read the 0.26 pF circuit within 6 ns of the whole core.
+
+  The other benches barely moved. ``reset`` at the locked corners kept its residual at
+  0.0063 % at most, and ``coeff_dc`` at tt gives the same V_c (0.5508 V) and full scale
+  (60.61 mV against 60.60 mV). ``startup`` at tt is unchanged. In ``coeff_tran`` at tt the
+  1 % settling of the lines at 16 points fell from 10.7 to 9.2 ns.
 - **OTA fold sources and sinks.** Their V_DS is the difference of two V_SG (or V_GS): the
   cascode-bias diode's and the cascode's. The long diodes lost more V_SG than the cascodes when
   the bias halved, so the fold sources sat at 0.16 V at 16 points against a V_DSAT of 0.18 V.
