@@ -1,8 +1,8 @@
 supply power over one running symbol at each length, gate-level sequencer
 .param len=0
-* The channel runs' options (lufdex/channel.py). gmin at 1e-10 (under 0.1 nA a junction) was
-* needed while clk came through 50 ohm.
-.option method=trap xmu=0.45 reltol=1e-3 chgtol=3e-14 gmin=1e-10 klu
+* The gate-level sequencer stopped the channel runs' trapezoidal rule, and gear at reltol 1e-3,
+* on 'timestep too small' inside its cells.
+.option reltol=1e-4 gmin=1e-10 klu
 .param piece={50n*(1+len)}
 .param tp0={10.5n + (6/(1+len) + 16)*piece}
 .param tend={tp0 + (2+8)*(1+len)*piece + 1n}

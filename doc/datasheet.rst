@@ -258,10 +258,22 @@ Not met yet
 -----------
 
 ``signoff/pending`` lists what is not met or not built. For this channel: the real-number
-model, the sequencer's bench, reset test and flow, and their faults are not built; the
-channel rows simulate the multiplier's schematic with its drawn wire loads rather than its
-extraction; the crossed corners and the recorded sweeps have not run on this circuit; the
-power ratio keeps 3.7 % of margin against the 5 % asked.
+model, the sequencer's bench, reset test and flow, and their faults are not built; the power
+deck stops inside the gate-level sequencer on the present circuit, so the power rows are not
+measured; the crossed corners and the recorded sweeps have not run on this circuit; the power
+ratio keeps 3.7 % of margin against the 5 % asked; and the CI time is above its budget.
+
+The channel rows now simulate the drawn cell's extraction, with the fingers of each device
+merged (``make merged``). The clean-clone run of commit 755a624 on it failed on frame8 at
+fast_hot and on the power deck (``doc/bench_times.rst``). Its other figures, with the drawn
+cell extracted and the other blocks as schematics, were: bin SNDR 43.97 and 36.57 dB at tt and slow_cold (frame8) and 37.00 dB at
+16 points (frame16, tt); trimmed offset, worst of 8, 0.43, 0.45 and 0.62 mV at tt, slow_cold
+and fast_hot, 0.37, 0.45 and 0.64 mV at bin 2, readiness at most 0.036 mV, untrimmed at most
+4.86 mV (offset); trimmed offset at 16 points, worst of 2, 0.37, 0.42 and 0.35 mV
+(offset16); OTA phase margin at least 85.1 deg, common-mode loops at least 63.8 deg,
+level loop at least 59.6 deg, headroom at least 0.069 V (stability); reset residual at most
+0.0068 % (reset); dead-state start-up at most 0.13 us (startup). The level loop's zero came
+after that run, and its own runs are in ``doc/design_notes.rst``.
 
 .. image:: frame8_outputs.png
 

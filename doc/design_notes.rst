@@ -301,13 +301,12 @@ before cutting anything.
        - 84.299
 
   A one-symbol run at gear, reltol 1e-4 read 1.9483 mV. chgtol 1e-13 moved the shorted bin by
-  4 % and was not taken. The channel runs now use trap, reltol 1e-3 and chgtol 3e-14 (under
-  1 % of the shorted bin, 0.01 % of the carrier's). The offset bench at tt over two samples
+  4 % and was not taken. The channel runs then took trap, reltol 1e-3 and chgtol 3e-14 (under
+  1 % of the shorted bin, 0.01 % of the carrier's), until the stalls below. The offset bench at tt over two samples
   read the same figures to within 0.4 uV before and after this change (trimmed 0.2520 to
   0.4303 mV against 0.2523 to 0.4306 mV, bin 2 0.3114 to 0.3934 mV against 0.3111 to
   0.3937 mV; ``signoff sim signoff/lufdex.toml offset --corner tt --samples 2``, schematic with
-  wire loads). The power deck stopped at a clk edge with trap even with gmin raised, so it
-  stays with gear at reltol 1e-3.
+  wire loads). The power deck stopped at a clk edge with trap even with gmin raised.
 - **KLU.** The same one-symbol run took 125 s with the default solver and 68 s with KLU
   (schematic with wire loads, two runs side by side).
 - **'time reversal'.** With trap, one slow_cold trim run in four stopped with Icarus reporting
@@ -315,7 +314,7 @@ before cutting anything.
   clock's mid-edge, and the co-simulated sequencer cannot run backwards. The clock events now
   fall where each analog edge starts, after the quiet half period, with the sequencer's outputs
   delayed by the half edge, so they still switch 200 ps after the edge's 50 % point. A run that
-  still stops so is run again with gear.
+  still stops so is run again at the next solver options.
 - **Trapezoidal stalls at clk.** In the first whole run with trap, two of eight tt trim runs
   and one of three frame8 runs stopped on 'timestep too small' with clk as the trouble node,
   and were run again with gear. The bench drove clk through 50 ohm into a few femtofarads of
@@ -326,7 +325,24 @@ before cutting anything.
   inp, the input node behind 1 kohm, as the trouble node, in every repeat. With xmu 0.45,
   which damps the trapezoidal rule slightly, it ran through and read -18.851 and 19.138 mV at
   codes 8 and 23, against -18.850 and 19.179 mV from gear (xmu 0.4: -18.806 and 19.114 mV).
-  The channel runs and the power and reset decks now take xmu 0.45.
+  The reset deck keeps trap with xmu 0.45, which passed at every corner.
+- **Clean-clone run of commit 755a624.** The first whole CI run on the extracted cell, with
+  the trapezoidal options above, stopped six of its 68 channel runs on 'timestep too small',
+  five of them at inp, the input node behind 1 kohm, and one at a node of the bias core, some
+  late in the run (frame8 at tt at 7.79 us). Each was run again with gear, and one of those
+  stopped at inp again and finished at reltol 1e-4. frame8 at fast_hot, run again with gear
+  after its stall, did not finish within the bench's 40 minutes on the shared machine. The
+  power deck, which had taken the same trapezoidal options, stopped inside the gate-level
+  sequencer at 1.21 us, so its figures in that run are void. The channel runs are back to gear
+  at reltol 1e-3, now with KLU, and frame8 has 60 minutes. inp is stiff for both methods: the
+  drawn cell couples the chop and coefficient edges into it through its extracted
+  capacitances.
+- **Power deck.** Back at gear, reltol 1e-4 with gmin raised, KLU and the clock source on clk,
+  the power deck read 0.6647 and 0.3839 mW (ratio 0.5775) on the circuit of commit 755a624
+  (``signoff sim``, tt), but on the circuit with the level loop's zero it stopped inside the
+  gate-level sequencer at 3.61 us, in the 16-point run. Which options stall depends on the
+  circuit, so the deck needs a ladder of solver options like the channel runs. The power rows
+  are listed in ``signoff/pending`` until then.
 - **Runs a sample.** The trim's check run with the chosen codes gave no figure and is gone.
   The clock now starts when the supply has ramped, so the six clock periods of the ramp no
   longer cost edges, while the 16 reset cycles after it are unchanged.

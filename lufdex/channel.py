@@ -30,17 +30,13 @@ _FATAL = re.compile(
 )
 
 
-# The channel runs integrate with the trapezoidal rule at reltol 1e-3 and a charge tolerance of
-# 3e-14 C, not the project's gear at reltol 1e-4. Nearly all of a run's time points sit in the
-# 3 ns after each clock edge, where the gates inside the blocks switch. On one-symbol runs at tt
-# and slow_cold this took 40 % less time than gear at reltol 1e-3, and moved the shorted bin by
-# under 1 % and the carrier's by under 0.01 % (doc/design_notes.rst). KLU keeps the coupling
-# capacitors of the drawn cell from making the factorisation most of the run. xmu 0.45 damps
-# the trapezoidal rule slightly: pure trap stalled at an input node of a 16-point run. A run that stops
-# on 'timestep too small' or 'time reversal' is run again with gear, then at reltol 1e-4, then
-# with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin).
-SOLVER_OPTIONS = ("method=trap xmu=0.45 reltol=1e-3 chgtol=3e-14 klu", "reltol=1e-3 klu", "reltol=1e-4 klu",
-                  "reltol=1e-4 gmin=1e-10 klu")
+# The channel runs take gear at reltol 1e-3 with KLU, not the project's reltol 1e-4. KLU keeps
+# the coupling capacitors of the drawn cell from making the factorisation most of the run. The
+# trapezoidal rule took 40 % less time, but stopped on 'timestep too small' in about one run in
+# fifteen, at inp or a bias node, late in the run (doc/design_notes.rst). A run that stops on
+# 'timestep too small' or 'time reversal' is run again at reltol 1e-4, then with gmin raised to
+# 1e-10 (under 0.1 nA a junction, 16 uV of bin).
+SOLVER_OPTIONS = ("reltol=1e-3 klu", "reltol=1e-4 klu", "reltol=1e-4 gmin=1e-10 klu")
 
 
 class SimulationError(RuntimeError):
@@ -187,7 +183,7 @@ def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options:
     text.append("* Every run starts from power-up, so the CMFB capacitors start discharged.")
     text.append(f"vdd vdd 0 pwl(0 0 {POWER_UP_S:.4e} {{vdd}})")
     # The clock source drives clk directly. Through 50 ohm, clk was a node of a few ps that
-    # stopped one trapezoidal run in four on 'timestep too small' at an edge.
+    # stopped trapezoidal runs on 'timestep too small' at an edge.
     text.append(f"vclk clk 0 pulse(0 {{vdd}} {CLOCK_DELAY_S:.4e} {EDGE_S:.1e} {EDGE_S:.1e} "
                 f"{piece / 2 - EDGE_S:.4e} {piece:.4e})")
     text.append(f"vlen len16 0 {vdd * length.len16:g}")

@@ -25,7 +25,9 @@ All figures come from the whole sign-off run of commit 61f21e0 made by `.ci/run`
 clone with an empty HOME (`doc/bench_times.rst` records its run times, and `doc/datasheet.rst`
 has more figures). The channel rows simulate the schematic, with the multiplier cell carrying
 the wire loads of its drawn layout. The drawn cell's own row comes from its extracted layout.
-The real-number model is not built.
+The real-number model is not built. The channel rows now simulate the drawn cell's
+extraction; the clean-clone run of commit 755a624 on it failed on two benches, and its other
+figures are in the datasheet's list of what is not met yet.
 
 | Row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|
