@@ -83,7 +83,7 @@ frame8: requirements all
 
 # RUNS OUTSIDE CI
 crossings: all
-	$(PYTHON) tools/corner_runs.py crossings
+	$(PYTHON) tools/corner_runs.py crossings --jobs $(JOBS)
 
 no-injector: all
 	$(PYTHON) tools/corner_runs.py no-injector

@@ -1,7 +1,6 @@
-supply power over one running symbol at each length, gate-level sequencer
+supply power over one running symbol at one length, gate-level sequencer
 .param len=0
-* The gate-level sequencer stopped the channel runs' trapezoidal rule, and gear at reltol 1e-3,
-* on 'timestep too small' inside its cells.
+* lufdex/power.py puts each step of its ladder of solver options in place of this line.
 .option reltol=1e-4 gmin=1e-10 klu
 .param piece={50n*(1+len)}
 .param tp0={10.5n + (6/(1+len) + 16)*piece}
@@ -10,6 +9,7 @@ supply power over one running symbol at each length, gate-level sequencer
 * SUPPLY, CLOCK AND CONTROLS
 * Reset is released a quarter period before the P0 edge, 16 clock cycles after the supply is up.
 vdd vdd 0 pwl(0 0 0.3u {vdd})
+* The clock source drives clk directly, as in the channel runs (lufdex/channel.py).
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
 vrst rst_n 0 pwl(0 0 {tp0-piece/4} 0 {tp0-piece/4+1n} {vdd})
 vlen len16 0 {len*vdd}
@@ -37,29 +37,22 @@ cl4 outqn 0 0.5p
 cv valid 0 10f
 
 .control
+* python3 -m lufdex.bench power sets the length here and runs the deck once a length.
+set len = 0
 save vdd vdd#branch valid
-foreach len 0 1
-  alterparam len=$len
-  reset
-  let piece = 50e-9*(1 + $len)
-  let tp0 = 10.5e-9 + (6/(1 + $len) + 16)*piece
-  let t1 = tp0 + 10*(1 + $len)*piece
-  let tend = t1 + 1e-9
-  set tp0v = $&tp0
-  set t1v = $&t1
-  set tendv = $&tend
-  tran 1n $tendv
-  let supply_w = -v(vdd)*vdd#branch
-  meas tran p_w avg supply_w from=$tp0v to=$t1v
-  let p_mw = p_w*1e3
-  if $len = 0
-    echo "p8_mw = $&p_mw"
-    set p8 = $&p_mw
-  else
-    echo "p16_mw = $&p_mw"
-    let ratio = p_mw/$p8
-    echo "ratio_16_8 = $&ratio"
-  end
-end
+alterparam len=$len
+reset
+let piece = 50e-9*(1 + $len)
+let tp0 = 10.5e-9 + (6/(1 + $len) + 16)*piece
+let t1 = tp0 + 10*(1 + $len)*piece
+let tend = t1 + 1e-9
+set tp0v = $&tp0
+set t1v = $&t1
+set tendv = $&tend
+tran 1n $tendv
+let supply_w = -v(vdd)*vdd#branch
+meas tran p_w avg supply_w from=$tp0v to=$t1v
+let p_mw = p_w*1e3
+echo "p_mw = $&p_mw"
 .endc
 .end

@@ -126,6 +126,40 @@ Failures and fixes
   current from 3.73 to 3.13 uA against 3.5 uA (``coeff_dc``, tt). The quad's current is set
   by the multiplier's own sinks, so only the quad source voltage moves. It was left so.
 
+Power at 16 points
+------------------
+
+The specification gives the 16-point power 60 % of the 8-point power, and the design review
+asked for 5 % of margin on that ratio (0.57). On the circuit of commit 755a624 it was 0.5775
+(0.6647 and 0.3839 mW, ``power``, tt). What does not halve at 16 points sets the ratio: with
+p8 = H + F and p16 = H/2 + F, F was 103 uW.
+
+- **Where the fixed share goes.** An operating point of the core with a supply source for
+  each block (outside CI, tt, static controls, so without the clocked switching) drew 525 and
+  306 uA at 8 and 16 points. The bias block drew 92 and 66 uA: its output halves halve, but
+  the beta-multiplier core (two branches of 10 uA), the two common-mode dividers (8.6 uA) and
+  the trim reference (two 5 uA tails and 2 uA on dx) do not. The coefficient generator kept
+  about 15 uA (string, replica divider, injector), the multipliers 2.5 uA each and the
+  integrators 6 uA each.
+- **Fix.** The beta-multiplier core and the trim reference now run at half their current,
+  every device at half its width (the same finger lengths) and each rppd at twice its length
+  (XRB 48.3 um, 24 um doubled with its end contacts; XRR 456 um). Every current density and
+  node voltage stays where it was, so the outputs, the trim unit and its law over the
+  corners are unchanged, while 11 uA less flows at both lengths. The core diode is now the
+  size of one output half. The same operating point draws 515 and 293 uA.
+- **Result.** ``power`` at tt reads 0.6519 mW at 8 points, 0.3688 mW at 16 points, ratio
+  0.5658, 5.7 % under the limit (``signoff sim``, tt, schematic with the drawn cell extracted). In the same check the other benches held: ``startup`` at the three
+  corners (dead state 0.10 to 0.19 us, ramps settled), ``stability`` at tt (OTA 86.0 deg,
+  common-mode loops 68.8 deg, level loop 74.0 deg, headroom at least 0.072 V), ``reset`` at
+  the three corners (at most 0.0076 %), ``offset`` over two samples at tt (trimmed 0.28 and
+  0.32 mV, bin 2 0.26 and 0.29 mV, readiness at most 0.013 mV) and at slow_cold (0.39 and
+  0.43 mV, bin 2 0.26 and 0.54 mV, readiness at most 0.020 mV), and ``frame8`` at tt
+  (43.88 dB). The offset and frame8 runs were made during the trial of the clock through
+  50 ohm (simulation time, below), with 0.5 pF of clock line but for the tt offset runs. The
+  planted start-up fault (injector on vbn) is still caught at every corner. The draws of
+  mismatch keep their order, but the half-width devices draw wider spreads, so a sample
+  before and after this change is not the same die.
+
 Offset over corners
 -------------------
 
@@ -340,9 +374,38 @@ before cutting anything.
 - **Power deck.** Back at gear, reltol 1e-4 with gmin raised, KLU and the clock source on clk,
   the power deck read 0.6647 and 0.3839 mW (ratio 0.5775) on the circuit of commit 755a624
   (``signoff sim``, tt), but on the circuit with the level loop's zero it stopped inside the
-  gate-level sequencer at 3.61 us, in the 16-point run. Which options stall depends on the
-  circuit, so the deck needs a ladder of solver options like the channel runs. The power rows
-  are listed in ``signoff/pending`` until then.
+  gate-level sequencer at 3.61 us, in the 16-point run. It is now a command bench
+  (``python3 -m lufdex.bench power``, ``lufdex/power.py``) that runs the deck once a length
+  and runs a length that stalls again with the next options of a ladder (cshunt 1 aF, then
+  rshunt 1 Tohm as well), as the channel runs do. On the present circuit both lengths ran
+  through at the first options, in 13 and 19 minutes. At reltol 1e-3 with a 5 ns maximum
+  step both lengths stopped inside the sequencer (node abc_1030_new_n46, at 1.31 and
+  2.41 us), so the deck keeps reltol 1e-4 and the 1 ns step.
+- **Clock through 50 ohm, tried again.** The specification asks every bench to feed its
+  clocks through a real source impedance, and the channel runs, the power deck and the reset
+  deck have driven clk straight from the pulse source since the trapezoidal trial. With 50 ohm
+  back and gear, one of four trim runs at tt stopped at a falling clk edge (sample 1, at
+  2.08545 us, trouble node clk, timestep 6e-21 s), and the power deck stopped both of its
+  first 16-point runs at clk (reltol 1e-4 with gmin 1e-10 at 2.51 us, and with cshunt 1 aF at
+  2.76 us). itl4 = 50 stopped the trim run at the same instant. The same trim deck ran through
+  with 0.5 pF of clock line on clk, with cshunt 1 aF and with clk driven directly, and the
+  three read the bins of codes 8 and 23 within 10 uV of its rerun at reltol 1e-4 (-26.360 and
+  10.802 mV in I with 0.5 pF, -26.355 and 10.795 mV from the rerun). With the 0.5 pF the
+  reset deck then stopped at tt, 8 points, at 1.01058 us, at clk again, and abstol 1e-10,
+  vntol 10 uV or rshunt 1 Tohm each let that deck run through, as did the deck without the
+  0.5 pF or without the 50 ohm; leaving gmin at its default did not. So the stop moves from
+  edge to edge with any change of the numbers, and none of these options removes it. The
+  benches drive clk directly again, which keeps clk out of the Newton solution. Through
+  50 ohm into the channel's clk wire and two inverter inputs the clock would lag by a few
+  picoseconds on its 1 ns edge. The departure from the specification is listed in
+  ``signoff/pending``.
+- **Maximum step.** ``tran 1n`` lets the step grow to 1 ns at most, and a quarter of a
+  channel run's time points fell in the quiet halves of the pieces, one a nanosecond. On a
+  four-symbol offset corner run at tt (nominal, code 16, extracted cell), a 5 ns maximum step
+  cut the time points from 12789 to 10774 and the run from 368 to 339 s (10 ns: 336 s), and
+  moved the bins by at most 2.5 uV of 2.45 mV shorted and by 0.07 % of the carrier. The
+  channel runs take 5 ns. The earlier trial of 5 and 10 ns, which Icarus stopped with 'time
+  reversal', had the clock events at the mid-edge; they now fall where each edge starts.
 - **Runs a sample.** The trim's check run with the chosen codes gave no figure and is gone.
   The clock now starts when the supply has ramped, so the six clock periods of the ramp no
   longer cost edges, while the 16 reset cycles after it are unchanged.

@@ -203,9 +203,12 @@ Review of the first cut
    * - V5
      - power_ratio was 0.580 against 0.60, a 3 % margin.
      - medium
-     - Not met yet. The coefficient generator's string current was lowered, but the trim
-       reference added about 17 uW that does not halve, and the ratio is 0.578.
-     - ``power`` at tt; listed in ``signoff/pending``.
+     - The beta-multiplier core and the trim reference, which draw the same at both
+       lengths, run at half their current with every device at half its width and each
+       rppd at twice its length, so every node sits where it did: 11 uA less at both
+       lengths, and the ratio is 0.566 (``doc/design_notes.rst``, power at 16 points).
+     - ``power`` at tt (row ``power_ratio``; the 5 % margin is checked against the figure in
+       the datasheet, not by a row).
 
 Review of the trim reference
 ----------------------------

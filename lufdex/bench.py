@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, frame, metrics, reference, trim
+from . import channel, frame, metrics, power, reference, trim
 from .timing import Length
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
@@ -91,15 +91,26 @@ def offset_bench(points: int):
     _figure("gain_per_us", gain * 1e-6)
 
 
+def power_bench():
+    header, netlist, folder = _environment()
+    p8 = power.run_length(header, netlist, folder, 0)
+    _figure("p8_mw", p8)
+    p16 = power.run_length(header, netlist, folder, 1)
+    _figure("p16_mw", p16)
+    _figure("ratio_16_8", p16 / p8)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lufdex.bench")
-    parser.add_argument("bench", choices=["frame8", "frame16", "offset", "offset16"])
+    parser.add_argument("bench", choices=["frame8", "frame16", "offset", "offset16", "power"])
     args = parser.parse_args(argv)
     try:
         if args.bench == "offset":
             offset_bench(8)
         elif args.bench == "offset16":
             offset_bench(16)
+        elif args.bench == "power":
+            power_bench()
         else:
             frame_bench(int(args.bench[5:]))
     except (channel.SimulationError, ValueError, OSError) as error:

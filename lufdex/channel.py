@@ -22,6 +22,7 @@ LOAD_F = 0.5e-12
 BRIDGE_EDGE_S = 100e-12
 CLOCK_TO_OUTPUT_S = 200e-12
 RESET_CYCLES = 16
+MAX_STEP_S = 5e-9
 
 _FATAL = re.compile(
     r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -34,9 +35,10 @@ _FATAL = re.compile(
 # the coupling capacitors of the drawn cell from making the factorisation most of the run. The
 # trapezoidal rule took 40 % less time, but stopped on 'timestep too small' in about one run in
 # fifteen, at inp or a bias node, late in the run (doc/design_notes.rst). A run that stops on
-# 'timestep too small' or 'time reversal' is run again at reltol 1e-4, then with gmin raised to
-# 1e-10 (under 0.1 nA a junction, 16 uV of bin).
-SOLVER_OPTIONS = ("reltol=1e-3 klu", "reltol=1e-4 klu", "reltol=1e-4 gmin=1e-10 klu")
+# 'timestep too small' or 'time reversal' is run again with 1 aF on every node (cshunt), then
+# at reltol 1e-4, then with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin).
+SOLVER_OPTIONS = ("reltol=1e-3 klu", "reltol=1e-3 cshunt=1e-18 klu", "reltol=1e-4 klu",
+                  "reltol=1e-4 gmin=1e-10 klu")
 
 
 class SimulationError(RuntimeError):
@@ -182,8 +184,9 @@ def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options:
     text.append("* SUPPLY AND CONTROLS")
     text.append("* Every run starts from power-up, so the CMFB capacitors start discharged.")
     text.append(f"vdd vdd 0 pwl(0 0 {POWER_UP_S:.4e} {{vdd}})")
-    # The clock source drives clk directly. Through 50 ohm, clk was a node of a few ps that
-    # stopped trapezoidal runs on 'timestep too small' at an edge.
+    # The clock source drives clk directly. Through 50 ohm, clk was a node of a few ps on which
+    # gear, like the trapezoidal rule before it, stopped runs on 'timestep too small' at an edge
+    # (doc/design_notes.rst, simulation time; listed in signoff/pending).
     text.append(f"vclk clk 0 pulse(0 {{vdd}} {CLOCK_DELAY_S:.4e} {EDGE_S:.1e} {EDGE_S:.1e} "
                 f"{piece / 2 - EDGE_S:.4e} {piece:.4e})")
     text.append(f"vlen len16 0 {vdd * length.len16:g}")
@@ -249,7 +252,10 @@ def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options:
     text.append("set wr_singlescale")
     text.append("set wr_vecnames")
     text.append("save " + " ".join(saves))
-    text.append(f"tran 1n {run.stop_s:.4e}")
+    # The step may grow to 5 ns between clock edges; with the 1 ns that tstep gives by default, a
+    # quarter of the points fell in the quiet halves of the pieces. On a shorted run and a
+    # carrier symbol at tt the bins moved by under 0.1 % and the run took 8 % less time.
+    text.append(f"tran 1n {run.stop_s:.4e} 0 {MAX_STEP_S:.0e}")
     text.append(f"wrdata {output} " + " ".join(saves))
     text.append(".endc")
     text.append(".end")

@@ -1,12 +1,14 @@
 .subckt lufdex_bias len16 ib_mi ib_mq ib_c ib_oi ib_oq it_i it_q vcm_sum vcm_out vdd vss
 
 * BETA-MULTIPLIER CORE
-* About 10 uA a branch with gm set by the rppd, so the bias tracks 1/R over the corners.
-XMN1 vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; diode, unit density
-XMN2 vbp vbn ns vss sg13_lv_nmos w=8u l=2u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u      ; K = 4 against XMN1
-XRB ns vss vss rppd w=0.5u l=24u b=0                                                       ; sets gm = 1/R scale, about 10 uA
-XMP1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; mirror diode
-XMP2 vbn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* About 5 uA a branch with gm set by the rppd, so the bias tracks 1/R over the corners. The
+* core draws the same at both lengths, so it runs at the output halves' density and current:
+* at 10 uA a branch it held the 16-point power at 0.578 of the 8-point power.
+XMN1 vbn vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; diode, unit density
+XMN2 vbp vbn ns vss sg13_lv_nmos w=4u l=2u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u      ; K = 4 against XMN1
+XRB ns vss vss rppd w=0.5u l=48.3u b=0                                                     ; sets gm = 1/R scale, about 5 uA; twice the old 24u with its end contacts
+XMP1 vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; mirror diode, as an output half
+XMP2 vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Cvbp vbp vss 40f                                                                            ; wire, mirror gate line
 Cvbn vbn vss 20f                                                                            ; wire
 
@@ -22,7 +24,7 @@ xlt len16_t len16_b vdd vss sg13g2_inv_1
 
 * OUTPUT MIRRORS
 * Each output is two 5 uA halves; len16 opens the series switch of the second half.
-* Halves are 2u/2u against the 4u/2u core diode, 5 uA each; L = 2 um keeps the ratio with the
+* Halves are 2u/2u as the core diode, 5 uA each; L = 2 um keeps the ratio with the
 * output anywhere from 0.3 to 0.8 V. The series switches carry the half's DC current and only
 * need to be on hard, so they stay at minimum length.
 XMO1A ib_mi vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -80,17 +82,20 @@ XCO vcm_out vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF, takes the CMFB sampling kic
 * driven by vdd/9 between two divider taps: its current difference is about vdd/(9 R), flat
 * but for the rppd's temperature coefficient. Each PMOS sits in its own well with its bulk on
 * its source, so body effect does not take a share of the tap difference.
-XMR1 da s8 ra ra sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u      ; 6 uA at balance, weak inversion
-XMR2 db s7 rb rb sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u      ; 4 uA
-XMRT1 ra vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; 5 uA tails, as the output halves
-XMRT2 rb vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRR ra rb vss rppd w=0.5u l=228u b=0                                                      ; 1 uA from 133 mV less the pair's 14 mV
-XMRB db db vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.85p ad=0.68p ps=8.4u pd=6.72u        ; 1 uA a finger
-XMRBM da db vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.85p ad=0.68p ps=8.4u pd=6.72u
+* The reference draws the same at both lengths, so it runs at half the scale it was first drawn
+* at: every device at half the width and the rppd at twice the length, so every node sits where
+* it did and the unit follows the same law, with 6 uA less from the supply.
+XMR1 da s8 ra ra sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 3 uA at balance, weak inversion
+XMR2 db s7 rb rb sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 2 uA
+XMRT1 ra vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 2.5 uA tails
+XMRT2 rb vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRR ra rb vss rppd w=0.5u l=456u b=0                                                      ; 0.5 uA from 133 mV less the pair's 14 mV
+XMRB db db vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.51p ad=0.34p ps=5.36u pd=3.36u       ; 1 uA a finger
+XMRBM da db vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.51p ad=0.34p ps=5.36u pd=3.36u
 * The diode on da takes what the pair's low-gate side carries beyond the other side's current.
-XMRA da da vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.51p ad=0.34p ps=5.36u pd=3.36u       ; 2 uA
-XMRAM dx da vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.51p ad=0.34p ps=5.36u pd=3.36u
-XMRX dx dx vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=0.85p ad=0.68p ps=8.4u pd=6.72u         ; 0.5 uA a finger
+XMRA da da vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; 1 uA
+XMRAM dx da vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRX dx dx vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.51p ad=0.34p ps=5.36u pd=3.36u        ; 0.5 uA a finger
 XMTI1A it_i dx vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTI1B ti1 dx vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTS1 it_i len16_t ti1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

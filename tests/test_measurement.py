@@ -281,3 +281,24 @@ def test_frame_source_holds_both_ends():
     assert pairs[0] == pytest.approx((0.0, channel.INPUT_CM_V + 0.01))
     assert pairs[1] == pytest.approx((1e-6, channel.INPUT_CM_V + 0.01))
     assert pairs[-1][0] > 1e-6 + 10e-9 and pairs[-1][1] == pytest.approx(channel.INPUT_CM_V + 0.005)
+
+
+# POWER DECK
+
+def test_power_deck_takes_length_and_options(tmp_path, monkeypatch):
+    from lufdex import power
+    cells = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    cells.mkdir(parents=True)
+    (cells / "sg13g2_stdcell.spice").write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = power.deck(".temp 27\n", tmp_path / "netlist.spice", 1, power.SOLVER_OPTIONS[1])
+    assert "set len = 1" in text and "set len = 0" not in text
+    assert f".option {power.SOLVER_OPTIONS[1]}" in text and power.OPTIONS_LINE not in text
+    assert text.index(f".include {tmp_path / 'netlist.spice'}") < text.index("sg13g2_stdcell.spice")
+
+
+def test_power_deck_without_kit_cells_fails(tmp_path, monkeypatch):
+    from lufdex import power
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(channel.SimulationError):
+        power.deck("", tmp_path / "netlist.spice", 0, power.SOLVER_OPTIONS[0])

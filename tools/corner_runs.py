@@ -9,11 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "crossings"
-CONFIG = WORK / "crossings.toml"
 RESULTS = WORK / "results.json"
 DOC = ROOT / "doc" / "crossings.rst"
 NO_INJECTOR = ROOT / "build" / "noinjector"
-PROCESSES = 2
+PROCESSES = 2  # runs at a time unless --jobs says otherwise
 
 # CROSSINGS
 # tt runs first as the reference. Every other corner lies inside the specification's supply
@@ -69,20 +68,28 @@ def git(*arguments):
                           check=True).stdout.strip()
 
 
+# One configuration a crossing, each with a run folder of its own, because signoff empties a
+# bench's run folder at the start of each run: so every bench can run at every crossing at once.
+def config_of(corner_name):
+    return WORK / f"crossings_{corner_name}.toml"
+
+
 def write_config():
-    lines = ['include = "signoff/lufdex.toml"', ""]
-    for corner in CROSSINGS[1:]:  # tt is locked already
-        lines += ["[[corner]]", f'name = "{corner["name"]}"', f'process = "{corner["process"]}"',
-                  f'vdd = {corner["vdd"]}', f'temp = {corner["temp"]}']
-        if corner["rc"] != "typ":
-            lines += [f'res = "{corner["rc"]}"', f'cap = "{corner["rc"]}"']
-        lines.append("")
-    for name, figure, bound, value, unit in EXTRA_ROWS:
-        lines += ["[[spec]]", f'name = "{name}"', f'figure = "{figure}"', f"{bound} = {value}",
-                  f'unit = "{unit}"', f'about = "{figure}, crossed corners only"', ""]
     WORK.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text("\n".join(lines))
-    subprocess.run(["signoff", "validate", str(CONFIG.relative_to(ROOT))], cwd=ROOT, check=True)
+    for corner in CROSSINGS:
+        lines = ['include = "signoff/lufdex.toml"', ""]
+        if corner["name"] != "tt":  # tt is locked already
+            lines += ["[[corner]]", f'name = "{corner["name"]}"', f'process = "{corner["process"]}"',
+                      f'vdd = {corner["vdd"]}', f'temp = {corner["temp"]}']
+            if corner["rc"] != "typ":
+                lines += [f'res = "{corner["rc"]}"', f'cap = "{corner["rc"]}"']
+            lines.append("")
+        for name, figure, bound, value, unit in EXTRA_ROWS:
+            lines += ["[[spec]]", f'name = "{name}"', f'figure = "{figure}"', f"{bound} = {value}",
+                      f'unit = "{unit}"', f'about = "{figure}, crossed corners only"', ""]
+        config = config_of(corner["name"])
+        config.write_text("\n".join(lines))
+        subprocess.run(["signoff", "validate", str(config.relative_to(ROOT))], cwd=ROOT, check=True)
 
 
 def parse(output, bench, corner):
@@ -117,12 +124,13 @@ def figures_of(log, names):
 
 
 def run_one(bench, corner):
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner]
+    config = config_of(corner)
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (WORK / f"{bench}.{corner}.out").write_text(output)
     rows, netlist, other = parse(output, bench, corner)
-    log = ROOT / "build" / "signoff" / f"{CONFIG.stem}.sim.{bench}" / "spec" / bench / corner / "run.log"
+    log = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench / corner / "run.log"
     figures = figures_of(log, BENCHES[bench])
 
     # signoff exits non-zero on a missed row too, which is a result, not a failed run.
@@ -146,9 +154,10 @@ def circuit_commit():
     return git("log", "-1", "--format=%h", "--", "spice", "benches", "signoff")
 
 
-def run_all(selection):
+def run_all(selection, jobs):
     write_config()
-    queue = [bench for bench in BENCHES if not selection or bench in selection]
+    queue = [(bench, corner["name"]) for bench in BENCHES if not selection or bench in selection
+             for corner in CROSSINGS]
     results = []
     if selection:
         if not RESULTS.is_file():
@@ -159,22 +168,19 @@ def run_all(selection):
         results = [result for result in earlier["results"] if result["bench"] not in selection]
     lock = threading.Lock()
 
-    # One lane runs every corner of a bench in turn, because signoff empties a bench's run
-    # folder at the start of each run.
     def lane():
         while True:
             with lock:
                 if not queue:
                     return
-                bench = queue.pop(0)
-            for corner in CROSSINGS:
-                result = run_one(bench, corner["name"])
-                with lock:
-                    results.append(result)
-                    state = "ran" if result["ran"] else "FAILED"
-                    print(f"{bench} {corner['name']}: {state}", flush=True)
+                bench, corner = queue.pop(0)
+            result = run_one(bench, corner)
+            with lock:
+                results.append(result)
+                state = "ran" if result["ran"] else "FAILED"
+                print(f"{bench} {corner}: {state}", flush=True)
 
-    lanes = [threading.Thread(target=lane) for _ in range(PROCESSES)]
+    lanes = [threading.Thread(target=lane) for _ in range(jobs)]
     for thread in lanes:
         thread.start()
     for thread in lanes:
@@ -254,10 +260,10 @@ def write_doc(record):
         "channel benches, once at each crossing below. These runs are outside CI and gate "
         "nothing.", "",
         f"Every figure here comes from the {kind}, from ``signoff sim`` runs of the circuit of "
-        f"commit {record['commit']}{state}, made on {record['date']}. The crossings are extra "
-        "corners of a configuration that the script writes into the build folder. That "
-        "configuration includes the sign-off configuration, so the benches, the cells and the "
-        "kit's corner libraries are those of the sign-off.", "",
+        f"commit {record['commit']}{state}, made on {record['date']}. Each crossing is an extra "
+        "corner of a configuration of its own that the script writes into the build folder. "
+        "Each configuration includes the sign-off configuration, so the benches, the cells and "
+        "the kit's corner libraries are those of the sign-off.", "",
         "Corners", "-------", "",
         ".. list-table::", "   :header-rows: 1", "",
         "   * - Corner", "     - Process", "     - Supply", "     - Temperature",
@@ -338,10 +344,11 @@ def main():
     parser.add_argument("command", choices=["crossings", "table", "no-injector"])
     parser.add_argument("--bench", action="append", choices=list(BENCHES),
                         help="run these benches again and keep the others' results")
+    parser.add_argument("--jobs", type=int, default=PROCESSES, help="runs at a time")
     arguments = parser.parse_args()
     command = arguments.command
     if command == "crossings":
-        write_doc(run_all(arguments.bench or []))
+        write_doc(run_all(arguments.bench or [], max(1, arguments.jobs)))
     elif command == "table":
         if not RESULTS.is_file():
             raise SystemExit(f"error: {RESULTS.relative_to(ROOT)} is missing; run the crossings first")
