@@ -65,7 +65,7 @@ shim, Icarus Verilog, Yosys, Magic, the klayout Python module and the IHP SG13G2
 project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN`
 means that every failure is on the list in `signoff/pending`.
 
-Run the main job, the 8-point frame at the typical corner (about 10 minutes):
+Run the main job, the 8-point frame at the typical corner (about 25 minutes of one core):
 
     make frame8
 
