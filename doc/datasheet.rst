@@ -105,11 +105,12 @@ Between 27 C, 1.2 V and the extreme corners the reference moves by -8 % and +9 %
 Figures
 -------
 
-Every figure below comes from the whole sign-off run of commit 61f21e0 made by ``.ci/run`` in a
+Every figure below comes from the whole sign-off run of commit 871034e made by ``.ci/run`` in a
 clean clone with an empty HOME, whose run times are in ``doc/bench_times.rst``. The channel
-rows simulate the schematic, with the multiplier cell carrying the wire loads of its drawn
-layout (``spice/lufdex_mult_cell.wires``). The drawn cell's own row comes from its extracted
-layout. Mismatch rows take the worst of their fixed-seed samples.
+rows simulate the drawn multiplier cell from its extracted layout (signoff's extraction, with
+the fingers of each device merged, ``make merged``) and the other blocks as schematics with
+estimated wire loads. The drawn cell's own row comes from Magic's extracted netlist of the
+cell. Mismatch rows take the worst of their fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -121,104 +122,109 @@ layout. Mismatch rows take the worst of their fixed-seed samples.
      - fast_hot
      - Limit
    * - Bin SNDR, 8 points, after trim (frame8)
-     - 40.6 dB
-     - 35.7 dB
-     - 39.1 dB
+     - 43.9 dB
+     - 38.5 dB
+     - 42.1 dB
      - at least 25 dB
    * - Bin SNDR, 16 points, after trim (frame16)
-     - 36.3 dB
+     - 37.0 dB
      - 
      - 
      - at least 24 dB (stretch)
    * - Offset after trim, worst of 8 samples (offset)
+     - 0.32 mV
      - 0.43 mV
-     - 0.60 mV
-     - 0.60 mV
+     - 0.43 mV
      - at most 1.0 mV
    * - Offset at bin 2 with the bin-1 code, worst of 8 (offset)
-     - 0.42 mV
-     - 0.64 mV
-     - 0.55 mV
+     - 0.36 mV
+     - 0.54 mV
+     - 0.47 mV
      - at most 1.0 mV
    * - Shorted symbol 0 against symbol 2, worst of 8 (offset)
-     - 0.027 mV
-     - 0.050 mV
-     - 0.011 mV
+     - 0.012 mV
+     - 0.019 mV
+     - 0.007 mV
      - at most 0.1 mV
    * - Offset before trim, worst of 8, read at 27 C and 1.2 V, referred through the corner's gain (offset)
-     - 3.67 mV
-     - 4.06 mV
-     - 3.47 mV
+     - 2.15 mV
+     - 2.29 mV
+     - 2.15 mV
      - reported
    * - Offset after trim, 16 points, worst of 2 samples (offset16)
-     - 0.46 mV
-     - 0.47 mV
-     - 0.46 mV
+     - 0.32 mV
+     - 0.38 mV
+     - 0.27 mV
      - at most 1.0 mV
    * - OTA phase margin, worse length (stability)
-     - 87.6 deg
-     - 86.9 deg
-     - 88.3 deg
+     - 86.0 deg
+     - 85.2 deg
+     - 86.7 deg
      - at least 55 deg
    * - Common-mode loops, worst phase margin (stability)
-     - 71.0 deg
-     - 76.2 deg
-     - 66.7 deg
+     - 68.8 deg
+     - 74.1 deg
+     - 64.1 deg
+     - at least 55 deg
+   * - Level loop of the coefficient generator, worse length (stability)
+     - 74.0 deg
+     - 70.2 deg
+     - 80.8 deg
      - at least 55 deg
    * - Smallest V_DS - V_DSAT, multiplier (stability)
      - 0.121 V
-     - 0.125 V
-     - 0.105 V
+     - 0.122 V
+     - 0.106 V
      - at least 0.05 V
    * - Smallest V_DS - V_DSAT, OTA (stability)
-     - 0.071 V
-     - 0.073 V
-     - 0.069 V
+     - 0.072 V
+     - 0.074 V
+     - 0.067 V
      - at least 0.05 V
    * - Smallest V_DS - V_DSAT, coefficient generator (stability)
      - 0.111 V
-     - 0.115 V
-     - 0.096 V
+     - 0.112 V
+     - 0.097 V
      - at least 0.05 V
    * - Smallest V_DS - V_DSAT, bias and trim reference (stability)
-     - 0.125 V
-     - 0.130 V
-     - 0.074 V
+     - 0.126 V
+     - 0.132 V
+     - 0.073 V
      - at least 0.05 V
    * - Reset residual 40 ns after reset, worst (reset)
-     - 0.00048 %
-     - 0.00609 %
+     - 0.00058 %
+     - 0.00760 %
      - 0.00003 %
      - at most 0.5 %
    * - Bias start-up after 1 us and 100 us ramps (startup)
-     - 0.00 us
-     - 0.00 us
-     - 0.00 us
+     - 0.006 us
+     - 0.015 us
+     - 0 us
      - at most 2 us
    * - Bias start-up from the dead state (startup)
+     - 0.18 us
+     - 0.19 us
      - 0.10 us
-     - 0.13 us
-     - 0.11 us
      - at most 2 us
    * - Supply power, 8 points (power)
-     - 0.663 mW
+     - 0.652 mW
      - 
      - 
      - at most 2.2 mW
    * - Supply power, 16 points (power)
-     - 0.383 mW
+     - 0.369 mW
      - 
      - 
      - at most 1.32 mW
    * - 16-point over 8-point power (power)
-     - 0.578
+     - 0.566
      - 
      - 
      - at most 0.60
    * - Drawn multiplier: charge missing 7 ns after a full-scale step, share of a piece (mult_settle, extracted)
-     - 0.133 %
-     - 0.179 %
-     - 0.092 %
+     - 0.131 %
+     - 0.166 %
+     - 0.097 %
      - at most 1 %
 
 The trimmed offset is the worse of two shorted symbols read at the corner with the code
@@ -234,10 +240,10 @@ input, fold source, both cascodes and sink, the coefficient generator's follower
 replica source sink, and the bias core, two output mirrors and the trim reference's pair, tail
 and mirror.
 
-The start-up time after a ramp is 0 us because the reference is inside its band when each
-ramp ends, and the rows ``startup_running_1us`` and ``startup_running_100us`` require each
+The start-up time after a ramp is at most 0.015 us because the reference is inside or
+almost inside its band when each ramp ends, and the rows ``startup_running_1us`` and ``startup_running_100us`` require each
 ramp to end inside the band of a forced-start run. From the dead state (vbn at 0 V, vbp at
-vdd, supply up) the reference reaches its band in about 0.1 us. Without the start-up injector
+vdd, supply up) the reference reaches its band in 0.1 to 0.2 us. Without the start-up injector
 it stays dead at slow_cold (``make no-injector``).
 
 Drawn multiplier
@@ -257,30 +263,20 @@ The drawn cell, from the GDS built by ``make layout`` (picture by ``make layout-
 Not met yet
 -----------
 
-``signoff/pending`` lists what is not met or not built. For this channel: the real-number
-model, the sequencer's bench, reset test and flow, and their faults are not built; the power
-deck stops inside the gate-level sequencer on the present circuit, so the power rows are not
-measured; the crossed corners and the recorded sweeps have not run on this circuit; the power
-ratio keeps 3.7 % of margin against the 5 % asked; and the CI time is above its budget.
-
-The channel rows now simulate the drawn cell's extraction, with the fingers of each device
-merged (``make merged``). The clean-clone run of commit 755a624 on it failed on frame8 at
-fast_hot and on the power deck (``doc/bench_times.rst``). Its other figures, with the drawn
-cell extracted and the other blocks as schematics, were: bin SNDR 43.97 and 36.57 dB at tt and slow_cold (frame8) and 37.00 dB at
-16 points (frame16, tt); trimmed offset, worst of 8, 0.43, 0.45 and 0.62 mV at tt, slow_cold
-and fast_hot, 0.37, 0.45 and 0.64 mV at bin 2, readiness at most 0.036 mV, untrimmed at most
-4.86 mV (offset); trimmed offset at 16 points, worst of 2, 0.37, 0.42 and 0.35 mV
-(offset16); OTA phase margin at least 85.1 deg, common-mode loops at least 63.8 deg,
-level loop at least 59.6 deg, headroom at least 0.069 V (stability); reset residual at most
-0.0068 % (reset); dead-state start-up at most 0.13 us (startup). The level loop's zero came
-after that run, and its own runs are in ``doc/design_notes.rst``.
+``signoff/pending`` lists what is not met or not built. Every transistor row is met at every
+corner in the run above. For this channel: the real-number model, the sequencer's bench,
+reset test and flow, and their faults are not built; the benches drive clk without the
+50 ohm source impedance that the specification asks for (the solver stops at clk behind it,
+``doc/design_notes.rst``); the crossed corners and the recorded sweeps are not all recorded
+on this circuit; and the CI takes 472 core-minutes against its budget of 200.
 
 .. image:: frame8_outputs.png
 
 Integrator outputs over the first four symbols of the 8-point frame at tt, with the read
-instants marked (frame8, tt, schematic, ``signoff sim`` run on the circuit of this sign-off run).
+instants marked (frame8, tt, from the sign-off run above: drawn cell extracted, other blocks
+schematic).
 
 .. image:: frame8_bins.png
 
-The 16 bins of that run against the reference times the fitted complex gain (frame8,
-schematic). Both plots are generated by ``python3 -m lufdex.plots`` from the run folder.
+The 16 bins of that run against the reference times the fitted complex gain (frame8, tt,
+same run). Both plots are generated by ``python3 -m lufdex.plots`` from the run folder.

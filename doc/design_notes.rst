@@ -377,10 +377,10 @@ before cutting anything.
   gate-level sequencer at 3.61 us, in the 16-point run. It is now a command bench
   (``python3 -m lufdex.bench power``, ``lufdex/power.py``) that runs the deck once a length
   and runs a length that stalls again with the next options of a ladder (cshunt 1 aF, then
-  rshunt 1 Tohm as well), as the channel runs do. On the present circuit both lengths ran
-  through at the first options, in 13 and 19 minutes. At reltol 1e-3 with a 5 ns maximum
-  step both lengths stopped inside the sequencer (node abc_1030_new_n46, at 1.31 and
-  2.41 us), so the deck keeps reltol 1e-4 and the 1 ns step.
+  rshunt 1 Tohm as well), as the channel runs do. On the present circuit, with clk driven
+  directly, both lengths ran through at the first options, in 13 and 19 minutes. At reltol
+  1e-3 with a 5 ns maximum step both lengths stopped inside the sequencer (node
+  abc_1030_new_n46, at 1.31 and 2.41 us), so the deck keeps reltol 1e-4 and the 1 ns step.
 - **Clock through 50 ohm, tried again.** The specification asks every bench to feed its
   clocks through a real source impedance, and the channel runs, the power deck and the reset
   deck have driven clk straight from the pulse source since the trapezoidal trial. With 50 ohm
