@@ -227,6 +227,10 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - 0.097 %
      - at most 1 %
 
+The 16-point frame at the other two corners gives 35.7 dB at slow_cold and 40.4 dB at
+fast_hot (``make frame16-corners``, ``doc/sweep_frame16.rst``, commit d0a828d's circuit, drawn
+cell extracted, other blocks schematic; signoff labels these channel runs "on the schematic").
+
 The trimmed offset is the worse of two shorted symbols read at the corner with the code
 trimmed at 27 C and 1.2 V: symbol 0, the first after the reset cycles, and symbol 2, after a
 symbol that carries a 50 mV bin-1 cosine for the gain. Their difference is the settling

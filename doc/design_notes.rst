@@ -275,6 +275,21 @@ Solver and corners
   operating-point search and did not finish in 30 minutes, and the reset deck at sf, -20 C
   stopped on 'timestep too small' at clk. These are listed in ``signoff/pending`` until the
   crossings are run again on the final circuit.
+- **Crossed corners on the present circuit, in part.** ``make crossings`` ran again on the
+  circuit of commit d0a828d (one configuration a crossing, six runs at a time), but had not
+  ended when this session stopped, so ``doc/crossings.rst`` is still the older table. What
+  had finished (``signoff sim`` outputs in ``build/crossings``, schematic with the drawn cell
+  extracted): ``stability`` met every row at tt, ff at -20 C and 1.26 V, ff with wcs passives
+  at 85 C and 1.14 V, and fs at -20 C and 1.14 V (OTA at least 84.8 deg, common-mode loops at
+  least 61.7 deg, level loop at least 68.6 deg, headroom at least 0.053 V); at ff, 85 C,
+  1.14 V the multiplier's headroom was 0.0499 V against 0.05 V; at ss with bcs passives, 85 C,
+  1.14 V the bias's headroom was -0.027 V and the level loop's unity gain was not found at
+  8 points; at fs, 85 C, 1.14 V the level loop's unity gain was not found at either length
+  (every other figure there met its row); sf at 85 C and 1.14 V met every row; at ss, 85 C,
+  1.14 V and at sf, -20 C, 1.14 V the deck had not finished after 30 minutes. ``reset`` ran at
+  nine crossings, and at ss, 85 C, 1.14 V the trapezoidal rule stopped at inp at 0.46 us.
+  ``mult_dc`` cannot run on the extracted cell, because its device probes name the
+  schematic's devices.
 
 Simulation time
 ---------------

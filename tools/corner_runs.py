@@ -151,7 +151,7 @@ def run_one(bench, corner):
 
 
 def circuit_commit():
-    return git("log", "-1", "--format=%h", "--", "spice", "benches", "signoff")
+    return git("log", "-1", "--format=%h", "--", "spice", "benches", "signoff/*.toml")
 
 
 def run_all(selection, jobs):
@@ -186,7 +186,7 @@ def run_all(selection, jobs):
     for thread in lanes:
         thread.join()
 
-    changed = git("status", "--porcelain", "--", "spice", "benches", "signoff")
+    changed = git("status", "--porcelain", "--", "spice", "benches", "signoff/*.toml")
     record = {"commit": circuit_commit(), "date": date.today().isoformat(),
               "changed": changed.splitlines(), "results": results}
     RESULTS.write_text(json.dumps(record, indent=1))

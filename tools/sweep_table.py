@@ -32,7 +32,7 @@ def list_table(header, rows):
     return lines
 
 
-CIRCUIT = ["spice", "benches", "signoff", "lufdex", "rtl", "layout", "tests/cases", "tools/sweeps.toml",
+CIRCUIT = ["spice", "benches", "signoff/*.toml", "lufdex", "rtl", "layout", "tests/cases", "tools/sweeps.toml",
            "tools/merge_fingers.py", "tools/gates_to_spice.py", "tools/extblock.py", "Makefile"]
 
 
