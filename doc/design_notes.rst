@@ -275,11 +275,12 @@ Solver and corners
   operating-point search and did not finish in 30 minutes, and the reset deck at sf, -20 C
   stopped on 'timestep too small' at clk. These are listed in ``signoff/pending`` until the
   crossings are run again on the final circuit.
-- **Crossed corners on the present circuit, in part.** ``make crossings`` ran again on the
-  circuit of commit d0a828d (one configuration a crossing, six runs at a time), but had not
-  ended when this session stopped, so ``doc/crossings.rst`` is still the older table. What
-  had finished (``signoff sim`` outputs in ``build/crossings``, schematic with the drawn cell
-  extracted): ``stability`` met every row at tt, ff at -20 C and 1.26 V, ff with wcs passives
+- **Crossed corners on the present circuit.** ``make crossings`` ran again (one configuration
+  a crossing, six runs at a time) on the circuit of commit d0a828d; the table in
+  ``doc/crossings.rst`` names commit 77f6eab, which changed only documents and the pending
+  list after it. signoff labels these runs "schematic", but the drawn cell is its extraction
+  in every bench that includes the channel. ``mult_dc`` at sf, -20 C, 1.14 V was stopped
+  after 17 minutes, as it fails at every other corner. ``stability`` met every row at tt, ff at -20 C and 1.26 V, ff with wcs passives
   at 85 C and 1.14 V, and fs at -20 C and 1.14 V (OTA at least 84.8 deg, common-mode loops at
   least 61.7 deg, level loop at least 68.6 deg, headroom at least 0.053 V); at ff, 85 C,
   1.14 V the multiplier's headroom was 0.0499 V against 0.05 V; at ss with bcs passives, 85 C,
