@@ -100,7 +100,9 @@ across an rppd, not from the constant-gm bias. The offset that the trim cancels 
 OTA's offset voltage across the multiplier's output resistance, which hardly moves with
 temperature, so the code picked at 27 C still holds at the ends of the temperature range.
 Between 27 C, 1.2 V and the extreme corners the reference moves by -8 % and +9 %, against
--19 % and +28 % for the bias current (DC runs of lufdex_bias, schematic).
+-19 % and +28 % for the bias current (DC runs of lufdex_bias, schematic, made before the
+reference was scaled to half its current; the scaling keeps every node voltage and current
+density, and was not run again at these conditions).
 
 Figures
 -------

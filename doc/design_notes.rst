@@ -263,7 +263,10 @@ Solver and corners
   than 5e-4, shorted bins within 0.2 uV).
 - **Start-up without the injector.** From the dead state with the injector removed (a copy of
   the netlist, ``make no-injector``), the core left it in 2.11 us at tt and 0.30 us at
-  fast_hot, and did not leave it within 20 us at slow_cold. So the start-up branch is needed,
+  fast_hot, and did not leave it within 20 us at slow_cold. On the present circuit, with the
+  core at half its current, the same run gave 5.31 us at tt, 0.60 us at fast_hot, and again
+  no start within 20 us at slow_cold (``make no-injector``, schematic of the bias block, run
+  after the clean-clone CI of commit 871034e). So the start-up branch is needed,
   and the planted fault of the start-up bench (the injector wired to vbn) is caught by the
   dead-state row at every corner.
 - **Crossed corners.** ``make crossings`` ran the block benches and the short channel benches
