@@ -9,8 +9,11 @@ supply power over one running symbol at one length, gate-level sequencer
 * SUPPLY, CLOCK AND CONTROLS
 * Reset is released a quarter period before the P0 edge, 16 clock cycles after the supply is up.
 vdd vdd 0 pwl(0 0 0.3u {vdd})
-* The clock source drives clk directly, as in the channel runs (lufdex/channel.py).
-vclk clk 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
+* The clock tree's last buffer drives clk from the chip's digital supply, so its current stays
+* out of the channel's supply.
+vclkdd clkdd 0 {vdd}
+vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
+xclkbuf clk clk_in clkdd 0 sg13g2_buf_4
 vrst rst_n 0 pwl(0 0 {tp0-piece/4} 0 {tp0-piece/4+1n} {vdd})
 vlen len16 0 {len*vdd}
 vbin0 bin0 0 {vdd}

@@ -14,7 +14,10 @@ integrator reset from both ends of full scale, both lengths
 * vd = 0.12 V slow_cold stopped at 0.298 V, short of full scale), then
 * reset is asserted and the coefficient goes to zero on the same clock edge, as the sequencer does.
 vdd vdd 0 pwl(0 0 0.3u {vdd})
-vclk clk 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
+* kit clock buffer on its own supply
+vclkdd clkdd 0 {vdd}
+vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
+xclkbuf clk clk_in clkdd 0 sg13g2_buf_4
 vlen len16 0 {len*vdd}
 vinp srcp 0 pwl(0 {0.65+vd/2} {tb-piece} {0.65+vd/2} {tb-piece+1n} {0.65-vd/2})
 vinn srcn 0 pwl(0 {0.65-vd/2} {tb-piece} {0.65-vd/2} {tb-piece+1n} {0.65+vd/2})

@@ -11,7 +11,8 @@ vhigh high 0 {vdd}
 vsrc src 0 0.65
 rinp src inp 1k
 rinn src inn 1k
-vclk clk 0 0
+vclk clk_in 0 0
+xclkbuf clk clk_in vdd 0 sg13g2_buf_4
 
 * BIAS
 xbias len16 ib_mi ib_mq ib_c ib_oi ib_oq it_i it_q vcm_sum vcm_out vdd 0 lufdex_bias

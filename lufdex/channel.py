@@ -113,6 +113,26 @@ class Run:
         return self.p0_edge_s + symbol * self.length.symbol_s + self.length.piece_s
 
 
+def kit_cells() -> Path:
+    try:
+        root = Path(os.environ["PDK_ROOT"])
+    except KeyError:
+        raise SimulationError("PDK_ROOT is not set") from None
+    path = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.exists():
+        raise SimulationError(f"{path}: no such file")
+    return path
+
+
+def clock_driver(source: str) -> list:
+    """clk from a kit buffer on a supply of its own, its input fed by the given source."""
+    return ["* The clock tree's last buffer drives clk, from the chip's digital supply, so its",
+            "* current stays out of the channel's supply.",
+            "vclkdd clkdd 0 {vdd}",
+            f"vclk clk_in 0 {source}",
+            "xclkbuf clk clk_in clkdd 0 sg13g2_buf_4"]
+
+
 def _per_symbol(value, symbols: int, what: str) -> tuple:
     values = (value,) * symbols if isinstance(value, int) else tuple(value)
     if len(values) != symbols:
@@ -179,16 +199,15 @@ def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options:
     vdd = conditions.supply()
     piece = length.piece_s
 
+    # The kit's library follows the netlist, whose copies of the shared cells come first, for
+    # the clock buffer.
     text = ["* lufdex channel run", conditions.text(), f".option {options}",
-            f".include {netlist}", f".include {CORE}", ""]
+            f".include {netlist}", f".include {CORE}", f".include {kit_cells()}", ""]
     text.append("* SUPPLY AND CONTROLS")
     text.append("* Every run starts from power-up, so the CMFB capacitors start discharged.")
     text.append(f"vdd vdd 0 pwl(0 0 {POWER_UP_S:.4e} {{vdd}})")
-    # The clock source drives clk directly. Through 50 ohm, clk was a node of a few ps on which
-    # gear, like the trapezoidal rule before it, stopped runs on 'timestep too small' at an edge
-    # (doc/design_notes.rst, simulation time; listed in signoff/pending).
-    text.append(f"vclk clk 0 pulse(0 {{vdd}} {CLOCK_DELAY_S:.4e} {EDGE_S:.1e} {EDGE_S:.1e} "
-                f"{piece / 2 - EDGE_S:.4e} {piece:.4e})")
+    text.extend(clock_driver(f"pulse(0 {{vdd}} {CLOCK_DELAY_S:.4e} {EDGE_S:.1e} {EDGE_S:.1e} "
+                             f"{piece / 2 - EDGE_S:.4e} {piece:.4e})"))
     text.append(f"vlen len16 0 {vdd * length.len16:g}")
     for side in ("i", "q"):
         codes = run.codes(side)

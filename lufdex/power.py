@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .channel import CORE, ROOT, SimulationError
+from .channel import CORE, ROOT, SimulationError, kit_cells
 
 DECK = ROOT / "benches" / "power.sp"
 GATES = ROOT / "build" / "seq" / "lufdex_seq_gates.spice"
@@ -24,17 +24,6 @@ _FATAL = re.compile(
 # on every node as well (rshunt, about 1 nA over the thousand nodes).
 SOLVER_OPTIONS = ("reltol=1e-4 gmin=1e-10 klu", "reltol=1e-4 gmin=1e-10 cshunt=1e-18 klu",
                   "reltol=1e-4 gmin=1e-10 cshunt=1e-18 rshunt=1e12 klu")
-
-
-def kit_cells() -> Path:
-    try:
-        root = Path(os.environ["PDK_ROOT"])
-    except KeyError:
-        raise SimulationError("PDK_ROOT is not set") from None
-    path = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    if not path.exists():
-        raise SimulationError(f"{path}: no such file")
-    return path
 
 
 def deck(header: str, netlist: Path, length: int, options: str) -> str:
