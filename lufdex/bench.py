@@ -10,6 +10,17 @@ from .timing import Length
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
+# STEP CONTROL AND TOLERANCES
+# Each channel bench's trim and main run take the loosest settings whose figures stayed within
+# 10 uV input-referred (bins) or 0.1 dB and 0.1 % (frame) of a reference run at xtrtol 1 at
+# every locked corner (doc/design_notes.rst, step control).
+SOLVERS = {
+    "frame8": channel.REFERENCE,
+    "frame16": channel.REFERENCE,
+    "offset": channel.REFERENCE,
+    "offset16": channel.REFERENCE,
+}
+
 
 def _environment():
     try:
@@ -25,18 +36,25 @@ def _figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def frame_bench(points: int):
+def _trim_figures(result: trim.TrimResult):
+    _figure("trim_code_i", result.code_i)
+    _figure("trim_code_q", result.code_q)
+    for code, value in sorted(result.bins.items()):
+        _figure(f"trim_bin{code}_i_mv", 1e3 * value.real)
+        _figure(f"trim_bin{code}_q_mv", 1e3 * value.imag)
+
+
+def frame_bench(points: int, solver: channel.Solver):
     header, netlist, folder = _environment()
     length = Length(points)
     case = frame.read(CASES / f"frame{points}.pwl")
 
-    result = trim.run_trim(length, header, netlist, folder)
-    _figure("trim_code_i", result.code_i)
-    _figure("trim_code_q", result.code_q)
+    result = trim.run_trim(length, header, netlist, folder, solver=solver)
+    _trim_figures(result)
 
     conditions = channel.Conditions(header)
     run = channel.Run(length, trim_i=result.code_i, trim_q=result.code_q, frame=case, symbols=case.symbols)
-    waves = channel.simulate(run, conditions, netlist, folder, f"frame{points}")
+    waves = channel.simulate(run, conditions, netlist, folder, f"frame{points}", solver)
     measured, _ = channel.read_bins(waves, length, case.symbols, conditions.supply())
     ideal = reference.bins(case.times, case.volts, length, 1, case.symbols)
     sndr, evm, gain = metrics.sndr_evm(ideal, measured)
@@ -56,10 +74,10 @@ def _offset_mv(value: complex, gain: float, length: Length) -> float:
                                           metrics.input_offset_v(value.imag, gain, length.useful_s)])
 
 
-def offset_bench(points: int):
+def offset_bench(points: int, solver: channel.Solver):
     header, netlist, folder = _environment()
     length = Length(points)
-    result = trim.run_trim(length, header, netlist, folder)
+    result = trim.run_trim(length, header, netlist, folder, solver=solver)
 
     # BIN AT THE CORNER
     # At 8 points: shorted, one bin-1 carrier for the gain, shorted again, and shorted at bin 2
@@ -73,14 +91,16 @@ def offset_bench(points: int):
     conditions = channel.Conditions(header)
     run = channel.Run(length, k=bins, trim_i=result.code_i, trim_q=result.code_q, frame=test_frame,
                       symbols=len(bins))
-    waves = channel.simulate(run, conditions, netlist, folder, "offset_corner")
+    waves = channel.simulate(run, conditions, netlist, folder, "offset_corner", solver)
     values, _ = channel.read_bins(waves, length, len(bins), conditions.supply())
+    for symbol, value in enumerate(values):
+        _figure(f"bin{symbol}_i_mv", 1e3 * value.real)
+        _figure(f"bin{symbol}_q_mv", 1e3 * value.imag)
     gain = trim.carrier_gain(values, test_frame, 0, carrier)
 
     # The untrimmed bin comes from the trim run at 27 C and 1.2 V, and is referred to the input
     # through the gain at the corner.
-    _figure("trim_code_i", result.code_i)
-    _figure("trim_code_q", result.code_q)
+    _trim_figures(result)
     _figure("untrimmed_mv", _offset_mv(trim.mid_scale_bin(result.bins), gain, length))
     if points == 8:
         _figure("trimmed_mv", max(_offset_mv(values[0], gain, length), _offset_mv(values[2], gain, length)))
@@ -100,19 +120,20 @@ def power_bench():
     _figure("ratio_16_8", p16 / p8)
 
 
-def main(argv=None):
+def main(argv=None, solvers=None):
     parser = argparse.ArgumentParser(prog="python3 -m lufdex.bench")
     parser.add_argument("bench", choices=["frame8", "frame16", "offset", "offset16", "power"])
     args = parser.parse_args(argv)
+    solver = (solvers or SOLVERS).get(args.bench)
     try:
         if args.bench == "offset":
-            offset_bench(8)
+            offset_bench(8, solver)
         elif args.bench == "offset16":
-            offset_bench(16)
+            offset_bench(16, solver)
         elif args.bench == "power":
             power_bench()
         else:
-            frame_bench(int(args.bench[5:]))
+            frame_bench(int(args.bench[5:]), solver)
     except (channel.SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

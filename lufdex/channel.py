@@ -36,9 +36,32 @@ _FATAL = re.compile(
 # trapezoidal rule took 40 % less time, but stopped on 'timestep too small' in about one run in
 # fifteen, at inp or a bias node, late in the run (doc/design_notes.rst). A run that stops on
 # 'timestep too small' or 'time reversal' is run again with 1 aF on every node (cshunt), then
-# at reltol 1e-4, then with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin).
+# at reltol 1e-4, then with gmin raised to 1e-10 (under 0.1 nA a junction, 16 uV of bin). The
+# reruns take the reference step control and tolerances.
 SOLVER_OPTIONS = ("reltol=1e-3 klu", "reltol=1e-3 cshunt=1e-18 klu", "reltol=1e-4 klu",
                   "reltol=1e-4 gmin=1e-10 klu")
+
+
+@dataclass(frozen=True)
+class Solver:
+    """Step control and tolerances of a channel run's first attempt.
+
+    ngspice lowers trtol to 1 in a deck with XSPICE devices and ignores .option trtol, so the
+    truncation-error factor is set through xtrtol in the control block.
+    """
+
+    xtrtol: int = 1
+    tolerances: str = ""
+
+    def ladder(self):
+        first = f"{SOLVER_OPTIONS[0].replace(' klu', '')} {self.tolerances} klu".replace("  ", " ")
+        return [(first, self.xtrtol)] + [(options, 1) for options in SOLVER_OPTIONS[1:]]
+
+    def __str__(self):
+        return f"xtrtol {self.xtrtol}" + (f", {self.tolerances}" if self.tolerances else "")
+
+
+REFERENCE = Solver()
 
 
 class SimulationError(RuntimeError):
@@ -194,7 +217,8 @@ def sequencer_vectors(run: Run) -> str:
     return "\n".join(lines) + "\n"
 
 
-def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options: str = SOLVER_OPTIONS[0]) -> str:
+def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options: str = SOLVER_OPTIONS[0],
+         xtrtol: int = 1) -> str:
     length = run.length
     vdd = conditions.supply()
     piece = length.piece_s
@@ -274,25 +298,27 @@ def deck(run: Run, conditions: Conditions, netlist: Path, output: Path, options:
     # The step may grow to 5 ns between clock edges; with the 1 ns that tstep gives by default, a
     # quarter of the points fell in the quiet halves of the pieces. On a shorted run and a
     # carrier symbol at tt the bins moved by under 0.1 % and the run took 8 % less time.
+    if xtrtol != 1:
+        text.append(f"set xtrtol={xtrtol}")
     text.append(f"tran 1n {run.stop_s:.4e} 0 {MAX_STEP_S:.0e}")
+    text.append("rusage trantime tranpoints traniter")
     text.append(f"wrdata {output} " + " ".join(saves))
     text.append(".endc")
     text.append(".end")
     return "\n".join(text) + "\n"
 
 
-
-
-def simulate(run: Run, conditions: Conditions, netlist: Path, folder: Path, name: str):
+def simulate(run: Run, conditions: Conditions, netlist: Path, folder: Path, name: str, solver: Solver = REFERENCE):
     """Run one deck and return its waveforms as a dict of arrays; raises on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{name}.txt"
-    for attempt, options in enumerate(SOLVER_OPTIONS):
+    ladder = solver.ladder()
+    for attempt, (options, xtrtol) in enumerate(ladder):
         if output.exists():
             output.unlink()
         deck_path = folder / f"{name}.sp"
-        deck_path.write_text(deck(run, conditions, Path(netlist), output, options))
+        deck_path.write_text(deck(run, conditions, Path(netlist), output, options, xtrtol))
         log_path = folder / f"{name}.log"
         with open(log_path, "w") as log:
             result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log,
@@ -302,10 +328,10 @@ def simulate(run: Run, conditions: Conditions, netlist: Path, folder: Path, name
         if result.returncode == 0 and not problems:
             return read_waveforms(output)
         stalled = any(re.search("timestep too small|time reversal", line, re.IGNORECASE) for line in problems)
-        if stalled and attempt + 1 < len(SOLVER_OPTIONS):
+        if stalled and attempt + 1 < len(ladder):
             log_path.rename(folder / f"{name}_attempt{attempt + 1}.log")
-            print(f"note: {name} stalled with {options}, run again with {SOLVER_OPTIONS[attempt + 1]}",
-                  file=sys.stderr)
+            print(f"note: {name} stalled with {options}, xtrtol {xtrtol}, run again with "
+                  f"{ladder[attempt + 1][0]}, xtrtol 1", file=sys.stderr)
             continue
         raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(problems[:3])}")
     raise SimulationError(f"{name}: no run completed")

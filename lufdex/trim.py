@@ -44,13 +44,14 @@ def carrier_gain(bins, test_frame: frame.Frame, silent: int, carrier: int) -> fl
     return abs(bins[carrier] - bins[silent]) / abs(ideal[carrier])
 
 
-def run_trim(length: Length, header: str, netlist, folder, k=1, prefix="trim") -> TrimResult:
+def run_trim(length: Length, header: str, netlist, folder, k=1, prefix="trim",
+             solver: channel.Solver = channel.REFERENCE) -> TrimResult:
     """Codes A and B on two shorted symbols of one run; the code of each side brings its line through zero."""
     conditions = channel.Conditions(header, temp=TRIM_TEMP_C, vdd=TRIM_VDD_V)
     vdd = conditions.supply()
 
     run = channel.Run(length, k=k, trim_i=CODES, trim_q=CODES, symbols=2)
-    waves = channel.simulate(run, conditions, netlist, folder, f"{prefix}_codes")
+    waves = channel.simulate(run, conditions, netlist, folder, f"{prefix}_codes", solver)
     values, _ = channel.read_bins(waves, length, 2, vdd)
     bins = {CODES[0]: values[0], CODES[1]: values[1]}
 

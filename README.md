@@ -34,7 +34,7 @@ comes from Magic's extraction of the cell. The real-number model is not built.
 | offset_trimmed | Offset after trim, worst of 8 (offset) | 0.32 mV | 0.43 mV | 0.43 mV | ≤ 1.0 mV | met |
 | offset_trimmed_bin2 | Offset at bin 2 with the bin-1 code, worst of 8 (offset) | 0.36 mV | 0.54 mV | 0.47 mV | ≤ 1.0 mV | met |
 | offset_ready | Symbol 0 against symbol 2, shorted, worst of 8 (offset) | 0.012 mV | 0.019 mV | 0.007 mV | ≤ 0.1 mV | met |
-| offset_untrimmed | Offset before trim, worst of 8 (offset) | 2.15 mV | 2.29 mV | 2.15 mV | reported |  |
+| offset_untrimmed | Offset before trim, worst of 8, read at 27 C and 1.2 V at the corner's process and referred to the input through the corner's gain (offset) | 2.15 mV | 2.29 mV | 2.15 mV | reported |  |
 | offset16_trimmed | Offset after trim, 16 points, worst of 2 (offset16) | 0.32 mV | 0.38 mV | 0.27 mV | ≤ 1.0 mV | met |
 | ota_phase_margin | OTA phase margin (stability) | 86.0° | 85.2° | 86.7° | ≥ 55° | met |
 | cm_phase_margin | Common-mode loops (stability) | 68.8° | 74.1° | 64.1° | ≥ 55° | met |
