@@ -7,7 +7,7 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 crossings no-injector yield8 frame16-corners offset16-sweep clean
+.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 blocks crossings no-injector yield8 frame16-corners offset16-sweep clean
 
 all: seq gates layout merged
 
@@ -82,6 +82,15 @@ frame8: requirements all
 	signoff sim signoff/lufdex.toml frame8 --corner tt
 
 # RUNS OUTSIDE CI
+# The block benches have no row, so they live in a configuration of their own. Each runs at
+# every corner in BLOCK_CORNERS, and a failed run fails the target after the rest have run.
+BLOCK_BENCHES := coeff_tran coeff_dc mult_dc mult_tran integ_ac integ_reset integ_cmfb bias_dc
+BLOCK_CORNERS ?= tt,slow_cold,fast_hot
+
+blocks: requirements all
+	status=0; for bench in $(BLOCK_BENCHES); do \
+	  signoff sim tools/blocks.toml $$bench --corner $(BLOCK_CORNERS) -j $(JOBS) || status=1; done; exit $$status
+
 crossings: all
 	$(PYTHON) tools/corner_runs.py crossings --jobs $(JOBS)
 

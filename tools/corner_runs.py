@@ -70,6 +70,7 @@ def git(*arguments):
 
 # One configuration a crossing, each with a run folder of its own, because signoff empties a
 # bench's run folder at the start of each run: so every bench can run at every crossing at once.
+# Each includes the block benches' configuration, which includes the sign-off's.
 def config_of(corner_name):
     return WORK / f"crossings_{corner_name}.toml"
 
@@ -77,7 +78,7 @@ def config_of(corner_name):
 def write_config():
     WORK.mkdir(parents=True, exist_ok=True)
     for corner in CROSSINGS:
-        lines = ['include = "signoff/lufdex.toml"', ""]
+        lines = ['include = "tools/blocks.toml"', ""]
         if corner["name"] != "tt":  # tt is locked already
             lines += ["[[corner]]", f'name = "{corner["name"]}"', f'process = "{corner["process"]}"',
                       f'vdd = {corner["vdd"]}', f'temp = {corner["temp"]}']
@@ -151,7 +152,7 @@ def run_one(bench, corner):
 
 
 def circuit_commit():
-    return git("log", "-1", "--format=%h", "--", "spice", "benches", "signoff/*.toml")
+    return git("log", "-1", "--format=%h", "--", "spice", "benches", "signoff/*.toml", "tools/blocks.toml")
 
 
 def run_all(selection, jobs):
@@ -186,7 +187,7 @@ def run_all(selection, jobs):
     for thread in lanes:
         thread.join()
 
-    changed = git("status", "--porcelain", "--", "spice", "benches", "signoff/*.toml")
+    changed = git("status", "--porcelain", "--", "spice", "benches", "signoff/*.toml", "tools/blocks.toml")
     record = {"commit": circuit_commit(), "date": date.today().isoformat(),
               "changed": changed.splitlines(), "results": results}
     RESULTS.write_text(json.dumps(record, indent=1))
@@ -262,8 +263,9 @@ def write_doc(record):
         f"Every figure here comes from the {kind}, from ``signoff sim`` runs of the circuit of "
         f"commit {record['commit']}{state}, made on {record['date']}. Each crossing is an extra "
         "corner of a configuration of its own that the script writes into the build folder. "
-        "Each configuration includes the sign-off configuration, so the benches, the cells and "
-        "the kit's corner libraries are those of the sign-off.", "",
+        "Each configuration includes the block benches' configuration (``tools/blocks.toml``), "
+        "which includes the sign-off configuration, so the benches, the cells and the kit's "
+        "corner libraries are those of the sign-off.", "",
         "Corners", "-------", "",
         ".. list-table::", "   :header-rows: 1", "",
         "   * - Corner", "     - Process", "     - Supply", "     - Temperature",
