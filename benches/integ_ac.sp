@@ -10,7 +10,10 @@ xrst vdd vcs vss rppd w=1u l=33u b=0
 xrsb vcs vss vss rppd w=1u l=67u b=0
 xccs vcs vss cap_cmim w=30u l=30u
 vvss vss 0 0
-vclk clk0 0 0
+* kit clock buffers on their own supply
+vclkdd clkdd 0 {vdd}
+vclk clk0_in 0 0
+xclkbuf clk0 clk0_in clkdd 0 sg13g2_buf_4
 vlow low 0 0
 vhigh high 0 {vdd}
 
@@ -88,7 +91,8 @@ rsetc16 setc16 gc16 1g
 
 * SUPPLY CURRENT, WHOLE BLOCK WITH ITS CLOCK RUNNING
 vdd8 vdd8 0 {vdd}
-vclk8 clk8 0 pulse(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
+vclk8 clk8_in 0 pulse(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
+xclkbuf8 clk8 clk8_in clkdd 0 sg13g2_buf_4
 iidd8 vdd8 ibi8 10u
 xint8 si8p si8n oi8p oi8n clk8 low low ibi8 vcm vdd8 vss lufdex_integ
 rsi8p si8p vcs 10meg
@@ -101,7 +105,8 @@ bseti8 seti8 vss v = v(ibi8) + 20*((v(oi8p) + v(oi8n))/2 - v(vcm))
 rseti8 seti8 xint8.control 1g
 
 vdd16 vdd16 0 {vdd}
-vclk16 clk16 0 pulse(0 {vdd} 50n 0.1n 0.1n 49.9n 100n)
+vclk16 clk16_in 0 pulse(0 {vdd} 50n 0.1n 0.1n 49.9n 100n)
+xclkbuf16 clk16 clk16_in clkdd 0 sg13g2_buf_4
 iidd16 vdd16 ibi16 5u
 xint16 si16p si16n oi16p oi16n clk16 low high ibi16 vcm vdd16 vss lufdex_integ
 rsi16p si16p vcs 10meg

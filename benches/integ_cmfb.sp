@@ -13,7 +13,10 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * 8 POINTS, RESET HELD
-vclk clk 0 pulse(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
+* kit clock buffer on its own supply
+vclkdd clkdd 0 {vdd}
+vclk clk_in 0 pulse(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
+xclkbuf clk clk_in clkdd 0 sg13g2_buf_4
 iib vdd ib 10u
 x1 sp sn op on clk high low ib vcm vdd vss lufdex_integ
 rsp sp vcs 10meg

@@ -28,7 +28,10 @@ iop16 on16 op16 pwl(0 0 940n 0 940.1n 10u 1000n 10u 1000.1n 0)
 isp16 sn16 sp16 pwl(0 0 1000n 0 1000.1n 10u)
 
 * 8 POINTS
-vclk8 clk8 0 pulse(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
+* kit clock buffers on their own supply
+vclkdd clkdd 0 {vdd}
+vclk8 clk8_in 0 pulse(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
+xclkbuf8 clk8 clk8_in clkdd 0 sg13g2_buf_4
 iib8 vdd ib8 10u
 x8 sp8 sn8 op8 on8 clk8 rst low ib8 vcm vdd vss lufdex_integ
 rsp8 sp8 vcs 10meg
@@ -39,7 +42,8 @@ clp8 op8 vss 0.5p
 cln8 on8 vss 0.5p
 
 * 16 POINTS
-vclk16 clk16 0 pulse(0 {vdd} 50n 0.1n 0.1n 49.9n 100n)
+vclk16 clk16_in 0 pulse(0 {vdd} 50n 0.1n 0.1n 49.9n 100n)
+xclkbuf16 clk16 clk16_in clkdd 0 sg13g2_buf_4
 iib16 vdd ib16 5u
 x16 sp16 sn16 op16 on16 clk16 rst high ib16 vcm vdd vss lufdex_integ
 rsp16 sp16 vcs 10meg

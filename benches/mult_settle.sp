@@ -13,8 +13,10 @@ lufdex_mult_cell output settling after a full-scale coefficient step and a chop 
 * The supply ramps from 0 V, as in the channel runs, because the integrator's CMFB control
 * node has no DC path for an operating point.
 vdd vdd 0 pwl(0 0 0.3u {vdd})
-vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
-rclk clk_src clk 50
+* kit clock buffer on its own supply
+vclkdd clkdd 0 {vdd}
+vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
+xclkbuf clk clk_in clkdd 0 sg13g2_buf_4
 vlen len16 0 0
 
 * BIAS
