@@ -7,7 +7,7 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 blocks crossings no-injector yield8 frame16-corners offset16-sweep clean
+.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 blocks step-check crossings no-injector yield8 frame16-corners offset16-sweep clean
 
 all: seq gates layout merged
 
@@ -80,6 +80,16 @@ check: requirements test signoff
 
 frame8: requirements all
 	signoff sim signoff/lufdex.toml frame8 --corner tt
+
+# STEP CONTROL OF THE CHANNEL BENCHES
+# Each channel bench, nominal, at the settings that were tried against its run at xtrtol 1;
+# tools/step_table.py writes the comparison into doc/step_control_table.rst.
+STEP_BENCHES := offset_x1 offset_x1l offset_x2l offset_x3l offset_x5l frame8_x1 frame8_x2l offset16_x1 offset16_x2l
+
+step-check: requirements all
+	signoff sim tools/steps.toml $(STEP_BENCHES) --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/steps/corners
+	signoff sim tools/steps.toml frame16_x1 frame16_x2l --corner tt -j $(JOBS) --out build/steps/typical
+	$(PYTHON) tools/step_table.py doc/step_control_table.rst "make step-check" build/steps/corners build/steps/typical
 
 # RUNS OUTSIDE CI
 # The block benches have no row, so they live in a configuration of their own. Each runs at

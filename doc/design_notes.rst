@@ -521,3 +521,50 @@ Headroom
 - **Reset bench stopped at a clk edge.** With 0.4 pF on ``level``, the reset bench at tt, 8
   points, stopped on 'timestep too small' at 585 ns. Each half of the change passed alone, so
   it is the solver at a clock edge. With 0.26 pF it passes.
+
+Clock driver
+------------
+
+- **Clock through a kit buffer.** Every bench now drives clk from ``sg13g2_buf_4`` at
+  transistor level, fed by the pulse source, on a supply source of its own (``clkdd`` at the
+  corner's vdd), as the last buffer of a clock tree would on a chip. Its supply current stays
+  out of the channel's, so the power rows are unchanged in kind. The buffer replaces the
+  50 ohm source that stopped gear at clk edges, because its output is a node of about 50 ps
+  behind a driver and not a few picoseconds behind a resistor. No run has stopped at clk
+  since. The pending row clock_source is gone.
+- **Cost of the buffer.** Its output edge is sharper than the 1 ns pulse, and a two-symbol
+  trim run at tt (nominal, xtrtol 1) took 5953 accepted time points against 5296 in the
+  profile of the same deck with clk driven directly. At xtrtol 3 with the loose tolerances
+  below, the same deck took 3111 points with ``sg13g2_buf_4``, 3532 with ``sg13g2_buf_1``
+  (slower edges, more points) and 2587 with clk driven directly (hand runs of the deck
+  written by ``tools/step_check.py``, ``build/steps/buftest``). We kept ``sg13g2_buf_4``.
+- **Block benches.** The integrator decks and ``mult_settle`` take the same buffer, the
+  static clock of ``integ_ac`` too. The integrator figures moved by at most 0.01 % (idd8
+  137.53 to 137.54 uA, cm_start 0.3268 to 0.3264 V, r_out 103.53 to 103.51 ohm, tt) and the
+  drawn cell's row by at most 0.0011 % absolute (0.166253 to 0.165188 % at slow_cold).
+
+Block benches on the drawn cell
+-------------------------------
+
+- **Device probes on an extraction.** The channel configuration simulates the drawn cell from
+  its extraction, whose devices are renumbered, so every device probe of ``mult_dc`` printed
+  'RHS ... invalid' and G8, G16/G8, the margins and the trim unit were never computed. The
+  deck now holds 17 replica devices at the cell's own net voltages by controlled sources, as
+  the stability bench does, and reads V_DSAT and currents from them. G8, G16 and the trim unit
+  come from ammeter currents. On the schematic at tt the new deck read every figure of the
+  old probes within 6e-12 V and 1e-19 A.
+- **mult_dc run time.** The default solver spent 80 % of a run factorising the extraction's
+  coupling capacitors. With KLU the tt run takes 31 s instead of 3 min 56 s, with the same
+  figures. This was also why the run at a crossing did not finish. At fast_hot every
+  operating point needs source stepping and the run takes 97 s.
+- **Errors that pass.** signoff voids a run on an ngspice error line and on a failed measure
+  that another line reads, but a failed measure that no line reads prints ``none`` and the
+  run passes. ``lufdex/runlog.py`` reads each block bench's log after the run (``post``) and
+  fails it on any error line, failed measure, invalid probe or missing vector. It is on every
+  block bench and on ``reset``.
+- **Where they run.** No block bench has a row, so they left the sign-off configuration for
+  ``tools/blocks.toml``, which ``make blocks`` runs at the locked corners. The drawn cell's
+  extraction against its schematic (``signoff sim tools/blocks.toml mult_dc``, tt): G8 23.787
+  against 23.918 uA/V, G16/G8 0.50173 against 0.50285, trim unit 5.961 against 5.962 nA,
+  tail, sink and fold margins within 5 mV, deviation from a straight line 3.871 against
+  3.967 %.

@@ -11,14 +11,14 @@ from .timing import Length
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
 # STEP CONTROL AND TOLERANCES
-# Each channel bench's trim and main run take the loosest settings whose figures stayed within
-# 10 uV input-referred (bins) or 0.1 dB and 0.1 % (frame) of a reference run at xtrtol 1 at
-# every locked corner (doc/design_notes.rst, step control).
+# Each channel bench's trim run and main run take the loosest settings whose figures stayed
+# within 10 uV input-referred (shorted bins) or 0.1 dB and 0.1 % (frame, carrier gain) of the
+# same run at xtrtol 1 at every locked corner (doc/design_notes.rst, step control).
 SOLVERS = {
-    "frame8": channel.REFERENCE,
-    "frame16": channel.REFERENCE,
-    "offset": channel.REFERENCE,
-    "offset16": channel.REFERENCE,
+    "frame8": (channel.REFERENCE, channel.REFERENCE),
+    "frame16": (channel.REFERENCE, channel.REFERENCE),
+    "offset": (channel.REFERENCE, channel.REFERENCE),
+    "offset16": (channel.REFERENCE, channel.REFERENCE),
 }
 
 
@@ -44,17 +44,18 @@ def _trim_figures(result: trim.TrimResult):
         _figure(f"trim_bin{code}_q_mv", 1e3 * value.imag)
 
 
-def frame_bench(points: int, solver: channel.Solver):
+def frame_bench(points: int, solvers: tuple):
     header, netlist, folder = _environment()
     length = Length(points)
     case = frame.read(CASES / f"frame{points}.pwl")
 
-    result = trim.run_trim(length, header, netlist, folder, solver=solver)
+    trim_solver, run_solver = solvers
+    result = trim.run_trim(length, header, netlist, folder, solver=trim_solver)
     _trim_figures(result)
 
     conditions = channel.Conditions(header)
     run = channel.Run(length, trim_i=result.code_i, trim_q=result.code_q, frame=case, symbols=case.symbols)
-    waves = channel.simulate(run, conditions, netlist, folder, f"frame{points}", solver)
+    waves = channel.simulate(run, conditions, netlist, folder, f"frame{points}", run_solver)
     measured, _ = channel.read_bins(waves, length, case.symbols, conditions.supply())
     ideal = reference.bins(case.times, case.volts, length, 1, case.symbols)
     sndr, evm, gain = metrics.sndr_evm(ideal, measured)
@@ -74,10 +75,11 @@ def _offset_mv(value: complex, gain: float, length: Length) -> float:
                                           metrics.input_offset_v(value.imag, gain, length.useful_s)])
 
 
-def offset_bench(points: int, solver: channel.Solver):
+def offset_bench(points: int, solvers: tuple):
     header, netlist, folder = _environment()
     length = Length(points)
-    result = trim.run_trim(length, header, netlist, folder, solver=solver)
+    trim_solver, run_solver = solvers
+    result = trim.run_trim(length, header, netlist, folder, solver=trim_solver)
 
     # BIN AT THE CORNER
     # At 8 points: shorted, one bin-1 carrier for the gain, shorted again, and shorted at bin 2
@@ -91,7 +93,7 @@ def offset_bench(points: int, solver: channel.Solver):
     conditions = channel.Conditions(header)
     run = channel.Run(length, k=bins, trim_i=result.code_i, trim_q=result.code_q, frame=test_frame,
                       symbols=len(bins))
-    waves = channel.simulate(run, conditions, netlist, folder, "offset_corner", solver)
+    waves = channel.simulate(run, conditions, netlist, folder, "offset_corner", run_solver)
     values, _ = channel.read_bins(waves, length, len(bins), conditions.supply())
     for symbol, value in enumerate(values):
         _figure(f"bin{symbol}_i_mv", 1e3 * value.real)
@@ -124,16 +126,16 @@ def main(argv=None, solvers=None):
     parser = argparse.ArgumentParser(prog="python3 -m lufdex.bench")
     parser.add_argument("bench", choices=["frame8", "frame16", "offset", "offset16", "power"])
     args = parser.parse_args(argv)
-    solver = (solvers or SOLVERS).get(args.bench)
+    pair = (solvers or SOLVERS)[args.bench] if args.bench != "power" else None
     try:
         if args.bench == "offset":
-            offset_bench(8, solver)
+            offset_bench(8, pair)
         elif args.bench == "offset16":
-            offset_bench(16, solver)
+            offset_bench(16, pair)
         elif args.bench == "power":
             power_bench()
         else:
-            frame_bench(int(args.bench[5:]), solver)
+            frame_bench(int(args.bench[5:]), pair)
     except (channel.SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
