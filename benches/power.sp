@@ -3,16 +3,19 @@ supply power over one running symbol at one length, gate-level sequencer
 * lufdex/power.py puts each step of its ladder of solver options in place of this line.
 .option reltol=1e-4 gmin=1e-10 klu
 .param piece={50n*(1+len)}
-.param tp0={10.5n + (6/(1+len) + 16)*piece}
+.param clock_start=310n
+.param tp0={clock_start + 0.5n + 4*piece}
 .param tend={tp0 + (2+8)*(1+len)*piece + 1n}
 
 * SUPPLY, CLOCK AND CONTROLS
-* Reset is released a quarter period before the P0 edge, 16 clock cycles after the supply is up.
+* The clock starts once the supply is up, and reset is released a quarter period before the P0
+* edge, four clock cycles later. The datasheet asks for 16 cycles so that the bins settle. With
+* four, supply power moved by under 0.1 % at both lengths.
 vdd vdd 0 pwl(0 0 0.3u {vdd})
 * The clock tree's last buffer drives clk from the chip's digital supply, so its current stays
 * out of the channel's supply.
 vclkdd clkdd 0 {vdd}
-vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
+vclk clk_in 0 pulse(0 {vdd} {clock_start} 1n 1n {piece/2-1n} {piece})
 xclkbuf clk clk_in clkdd 0 sg13g2_buf_4
 vrst rst_n 0 pwl(0 0 {tp0-piece/4} 0 {tp0-piece/4+1n} {vdd})
 vlen len16 0 {len*vdd}
@@ -21,8 +24,10 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * INPUT: ONE 50 MV CARRIER AT BIN 1 THROUGH 1 KOHM A SIDE
-vinp srcp 0 sin(0.65 0.025 {1/(8*(1+len)*piece)})
-vinn srcn 0 sin(0.65 -0.025 {1/(8*(1+len)*piece)})
+* The carrier is delayed by the four reset cycles, so that it meets the measured symbol at the
+* same phase as after 16 cycles.
+vinp srcp 0 sin(0.65 0.025 {1/(8*(1+len)*piece)} {4*piece})
+vinn srcn 0 sin(0.65 -0.025 {1/(8*(1+len)*piece)} {4*piece})
 rinp srcp inp 1k
 rinn srcn inn 1k
 
@@ -46,13 +51,15 @@ save vdd vdd#branch valid
 alterparam len=$len
 reset
 let piece = 50e-9*(1 + $len)
-let tp0 = 10.5e-9 + (6/(1 + $len) + 16)*piece
+let tp0 = 310.5e-9 + 4*piece
 let t1 = tp0 + 10*(1 + $len)*piece
 let tend = t1 + 1e-9
 set tp0v = $&tp0
 set t1v = $&t1
 set tendv = $&tend
-tran 1n $tendv
+* The step may grow to 5 ns between clock edges. At reltol 1e-3 with that step both lengths once
+* stopped inside the sequencer, so reltol stays at 1e-4.
+tran 1n $tendv 0 5n
 let supply_w = -v(vdd)*vdd#branch
 meas tran p_w avg supply_w from=$tp0v to=$t1v
 let p_mw = p_w*1e3
