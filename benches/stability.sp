@@ -1,6 +1,10 @@
 channel loop gains and headroom at both lengths
 .include ../spice/lufdex_mult.spice
 .param len=0
+* Every ac analysis solves the operating point again, through gmin or source stepping, on a
+* netlist that holds the drawn cell's extraction twice. KLU, which the project's options leave
+* out for the sake of .noise, cut the run at tt from 24 to 5 minutes with the same figures.
+.option klu
 
 * SUPPLY, INPUT AND STATIC CONTROLS
 * The coefficients sit at full scale with chop low, and the CMFB clock is stopped in one phase.
