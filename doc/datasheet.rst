@@ -270,11 +270,16 @@ Not met yet
 -----------
 
 ``signoff/pending`` lists what is not met or not built. Every transistor row is met at every
-corner in the run above. For this channel: the real-number model, the sequencer's bench,
-reset test and flow, and their faults are not built; the benches drive clk without the
-50 ohm source impedance that the specification asks for (the solver stops at clk behind it,
-``doc/design_notes.rst``); the crossed corners and the recorded sweeps are not all recorded
-on this circuit; and the CI takes 472 core-minutes against its budget of 200.
+corner in the run above. The real-number model, the sequencer's bench, reset test and flow,
+and their faults are not built. The crossed corners are recorded on this circuit
+(``doc/crossings.rst``, benches before the clock buffer), and they failed at five crossings:
+the multiplier's headroom was 0.0499 V at ff, 85 C, 1.14 V, the bias headroom -0.027 V and no
+level-loop unity gain at ss with bcs passives, 85 C, 1.14 V, no level-loop unity gain at fs,
+85 C, 1.14 V, the stability deck did not finish at ss, 85 C, 1.14 V and at sf, -20 C,
+1.14 V, and the reset deck stopped at ss, 85 C, 1.14 V. ``mult_dc`` failed at every crossing
+then, because it probed the extracted cell's devices by their schematic names. The trim
+DAC's linearity, the input range and the start-up bench's loads are open, and the sweeps
+``make yield8`` and ``make offset16-sweep`` have not run on this circuit.
 
 .. image:: frame8_outputs.png
 

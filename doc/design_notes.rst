@@ -400,6 +400,7 @@ before cutting anything.
   directly, both lengths ran through at the first options, in 13 and 19 minutes. At reltol
   1e-3 with a 5 ns maximum step both lengths stopped inside the sequencer (node
   abc_1030_new_n46, at 1.31 and 2.41 us), so the deck keeps reltol 1e-4 and the 1 ns step.
+  The step has since grown to 5 ns at reltol 1e-4 (power run time, below).
 - **Clock through 50 ohm, tried again.** The specification asks every bench to feed its
   clocks through a real source impedance, and the channel runs, the power deck and the reset
   deck have driven clk straight from the pulse source since the trapezoidal trial. With 50 ohm
@@ -568,3 +569,48 @@ Block benches on the drawn cell
   against 23.918 uA/V, G16/G8 0.50173 against 0.50285, trim unit 5.961 against 5.962 nA,
   tail, sink and fold margins within 5 mV, deviation from a straight line 3.871 against
   3.967 %.
+
+Stability and power run time
+----------------------------
+
+- **Stability.** Every ``ac`` analysis solves the operating point again, and the deck runs
+  one ``op`` and eight ``ac`` at each length. None of these 18 solves converges by plain
+  Newton iteration: at tt each one goes through dynamic gmin stepping, true gmin stepping and
+  source stepping, and at the extremes dynamic gmin stepping finishes. With the default
+  sparse solver one such solve at tt took 2004 iterations and 208 s, 73 % of it in
+  factorising the two copies of the drawn cell's extraction. The deck now carries
+  ``.option klu``, and the same solve takes 16.5 s. The deck runs no ``.noise``, which KLU
+  breaks. The AC sweeps themselves take about 7 s of a run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Default solver (s, one core)
+       - KLU (s, one core)
+     * - tt
+       - 1405
+       - 280
+     * - slow_cold
+       - 765
+       - 125
+     * - fast_hot
+       - 569
+       - 175
+
+  All 65 printed values are the same to the printed digits at tt and slow_cold. At fast_hot
+  KLU took another stepping path at 8 points, and headroom_coeff_v moved by 0.3 uV and the
+  level loop's phase margin by 0.0014 deg (``signoff sim signoff/lufdex.toml stability``,
+  folders ``stab_ref_*`` and ``stab_klu_*`` of the run that made the change). We tried
+  gminsteps=0 (no operating point at slow_cold), noopiter, more nodesets, rshunt and itl1
+  on the operating point alone, and none let plain Newton iteration converge.
+- **Power run time.** The deck now starts the clock when the supply ramp ends and releases
+  reset after 4 clock cycles instead of 16, with the carrier delayed by those 4 pieces so
+  that it meets the measured symbol at the same phase. The window is still one running
+  symbol. The maximum step is 5 ns, at reltol 1e-4. At tt p8 moved from 0.650501 to
+  0.650895 mW, p16 from 0.368138 to 0.367827 mW and the ratio from 0.56593 to 0.56511, and
+  the bench took 1130 s of one core against 2036 s (``signoff sim signoff/lufdex.toml power
+  --corner tt``). The 5 ns step alone saved 3 % at 8 points and 8 % at 16 points, because
+  most of a clock cycle's 250 or so points fall at its edges. The datasheet still asks for
+  16 reset cycles before a bin is read, because the bins need them and the supply current
+  does not.

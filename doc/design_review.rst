@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work, by working concrete cases through
 Each finding below changed the plan. A second reading of the plan and the specification, also
 without simulation, found the cases S1 to S4, which we took along with the first transistor
 cut. A review of the first cut found the cases V1 to V5, and the change of the trim reference
-that followed was reviewed on its own (cases T1 and on).
+that followed was reviewed on its own (cases T1 and on). A review of the corners work found
+the cases W1 to W7; W2, W4 and W7 are closed here, and W1, W3, W5 and W6 are open.
 
 "Not yet built" means that the part which covers the case does not exist yet. It is listed
 in ``signoff/pending``.
@@ -293,3 +294,66 @@ last column come from the ``offset`` runs named in the datasheet.
      - The schematic's comment names the nets: the diode on da carries what the low-gate
        device draws beyond the other side's current.
      - ``spice/lufdex_bias.spice``.
+
+Review of the corners work
+--------------------------
+
+The corners work met every transistor row at the three locked corners over mismatch with the
+drawn cell extracted. Its review ran benches beside the project and looked at run time as
+well as at the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The binary trim DAC's step from code 15 to 16 has a DNL sigma of about 0.49 LSB, and
+       the trim lands next to it.
+     - high
+     - Not built yet (``signoff/pending``, dac_dnl).
+     - Not built yet.
+   * - W2
+     - A block bench was dead on the drawn view: ``mult_dc`` probed devices by their
+       schematic names, the extraction renumbers them, and G8, G16/G8, the margins and the
+       trim unit were never computed while ngspice exited 0.
+     - high
+     - ``mult_dc`` reads net voltages, ammeter currents and replica devices held at the
+       cell's own net voltages. Every block bench's log is read after the run and any error
+       line or failed measure fails it (``lufdex/runlog.py``). The block benches have no row,
+       so they moved to ``tools/blocks.toml`` and ``make blocks``.
+     - ``make blocks``; ``signoff sim tools/blocks.toml mult_dc`` at the three locked
+       corners on the extraction; ``tests/test_runlog.py``.
+   * - W3
+     - The bias core's XMN2 is out of saturation at ss with bcs passives, 85 C and 1.14 V,
+       and XMRT2 is not probed.
+     - high
+     - Not built yet (listed in ``signoff/pending``, crossings).
+     - Not built yet.
+   * - W4
+     - The benches drove clk straight from the pulse source, with no source impedance.
+     - medium
+     - Every bench drives clk from a kit ``sg13g2_buf_4`` at transistor level on its own
+       supply, fed by the pulse source.
+     - Every channel and block bench; ``tests/test_step_table.py`` checks the channel deck.
+   * - W5
+     - The datasheet claims 0.3 V differential peak, and the test frame peaks at 0.203 V.
+     - medium
+     - Not built yet (``signoff/pending``, input_range).
+     - Not built yet.
+   * - W6
+     - The start-up bench loads the bias with small diodes and runs at 8 points only.
+     - medium
+     - Not built yet (``signoff/pending``, startup_loads).
+     - Not built yet.
+   * - W7
+     - README's untrimmed offset did not say where it is read, and the datasheet said the
+       crossings were not all recorded on this circuit.
+     - low
+     - README says that the untrimmed offset is read at 27 C and 1.2 V and referred through
+       the corner's gain, and the datasheet names the crossings that failed.
+     - README.md; ``doc/datasheet.rst``.

@@ -63,6 +63,10 @@ class Solver:
 
 REFERENCE = Solver()
 
+# Charge, current and voltage tolerances that cut a trim run's time by a quarter and moved its
+# bins by under 6 uV input-referred (doc/design_notes.rst, step control).
+LOOSE = "chgtol=3e-14 abstol=1e-10 vntol=1e-5"
+
 
 class SimulationError(RuntimeError):
     pass

@@ -4,10 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lufdex import bench  # noqa: E402
-from lufdex.channel import Solver  # noqa: E402
-
-# Measured in the profile of a trim run: 26 to 35 % less time, bins within 6 uV input-referred.
-LOOSE = "chgtol=3e-14 abstol=1e-10 vntol=1e-5"
+from lufdex.channel import LOOSE, Solver  # noqa: E402
 
 
 def main(argv):

@@ -79,8 +79,11 @@ drawn multiplier cell (`make layout`, which needs Magic and the klayout module o
 `make layout-png` draws the picture of the layout from the built GDS. Runs too long for CI write their
 tables into `doc/`: `make crossings` (the short benches at crossed corners), `make yield8`
 (the 8-point frame over 8 mismatch samples at slow_cold), `make frame16-corners` and
-`make offset16-sweep` (the 16-point offset over 8 samples at every corner). `.ci/run` installs what the project uses and runs
-`make check` in a clean tree.
+`make offset16-sweep` (the 16-point offset over 8 samples at every corner). `make blocks` runs
+the block benches (`tools/blocks.toml`) at the locked corners, and `make step-check` runs the
+channel benches at the step controls that were tried for them and writes
+`doc/step_control_table.rst`. `.ci/run` installs what the project uses and runs `make check`
+in a clean tree.
 
 ## Files
 
@@ -89,13 +92,15 @@ tables into `doc/`: `make crossings` (the short benches at crossed corners), `ma
 | `spice/` | the blocks, one subcircuit a file, and `lufdex_core`, which wires them |
 | `rtl/lufdex_seq.sv` | the sequencer |
 | `benches/` | ngspice decks of the block and channel benches |
-| `lufdex/` | frame generator, reference integration, SNDR, trim and the channel benches |
+| `lufdex/` | frame generator, reference integration, SNDR, trim, the channel benches and the block benches' log check (`lufdex/runlog.py`) |
 | `tests/` | tests of the measurement code, and the generated test frames in `tests/cases/` |
 | `layout/lufdex_mult_cell.tcl` | the Magic script that draws the multiplier cell, the layout's only source |
 | `tools/gates_to_spice.py` | writes the sequencer's Yosys netlist as kit cells at transistor level |
 | `tools/extblock.py`, `tools/layout_png.py` | add EXTBlock over the rppd bodies of the built GDS, draw its picture |
 | `tools/corner_runs.py` | runs the benches at crossed corners (`make crossings`) and without the start-up injector (`make no-injector`) |
 | `tools/sweeps.toml`, `tools/sweep_table.py` | the configuration of the recorded sweeps and the writer of their tables in `doc/` |
+| `tools/blocks.toml` | the block benches, outside the sign-off (`make blocks`) |
+| `tools/steps.toml`, `tools/step_check.py`, `tools/step_table.py` | the channel benches at other step controls and tolerances, and the writer of their comparison (`make step-check`) |
 | `tools/merge_fingers.py` | merges the fingers of the drawn cell's extraction into the schematic's devices for the channel runs |
 | `tests/faults/` | planted faults, one patch each |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
