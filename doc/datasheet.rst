@@ -107,7 +107,7 @@ density, and was not run again at these conditions).
 Figures
 -------
 
-Every figure below comes from the whole sign-off run of commit 871034e made by ``.ci/run`` in a
+Every figure below comes from the whole sign-off run of commit 264c088 made by ``.ci/run`` in a
 clean clone with an empty HOME, whose run times are in ``doc/bench_times.rst``. The channel
 rows simulate the drawn multiplier cell from its extracted layout (signoff's extraction, with
 the fingers of each device merged, ``make merged``) and the other blocks as schematics with
@@ -125,8 +125,8 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - Limit
    * - Bin SNDR, 8 points, after trim (frame8)
      - 43.9 dB
-     - 38.5 dB
-     - 42.1 dB
+     - 38.4 dB
+     - 41.8 dB
      - at least 25 dB
    * - Bin SNDR, 16 points, after trim (frame16)
      - 37.0 dB
@@ -134,29 +134,29 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - 
      - at least 24 dB (stretch)
    * - Offset after trim, worst of 8 samples (offset)
-     - 0.32 mV
-     - 0.43 mV
-     - 0.43 mV
+     - 0.42 mV
+     - 0.47 mV
+     - 0.61 mV
      - at most 1.0 mV
    * - Offset at bin 2 with the bin-1 code, worst of 8 (offset)
-     - 0.36 mV
-     - 0.54 mV
-     - 0.47 mV
+     - 0.38 mV
+     - 0.45 mV
+     - 0.64 mV
      - at most 1.0 mV
    * - Shorted symbol 0 against symbol 2, worst of 8 (offset)
-     - 0.012 mV
-     - 0.019 mV
-     - 0.007 mV
+     - 0.016 mV
+     - 0.028 mV
+     - 0.008 mV
      - at most 0.1 mV
    * - Offset before trim, worst of 8, read at 27 C and 1.2 V, referred through the corner's gain (offset)
-     - 2.15 mV
-     - 2.29 mV
-     - 2.15 mV
+     - 4.82 mV
+     - 5.06 mV
+     - 4.71 mV
      - reported
    * - Offset after trim, 16 points, worst of 2 samples (offset16)
-     - 0.32 mV
-     - 0.38 mV
-     - 0.27 mV
+     - 0.22 mV
+     - 0.34 mV
+     - 0.22 mV
      - at most 1.0 mV
    * - OTA phase margin, worse length (stability)
      - 86.0 deg
@@ -195,7 +195,7 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - at least 0.05 V
    * - Reset residual 40 ns after reset, worst (reset)
      - 0.00058 %
-     - 0.00760 %
+     - 0.00703 %
      - 0.00003 %
      - at most 0.5 %
    * - Bias start-up after 1 us and 100 us ramps (startup)
@@ -209,24 +209,24 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - 0.10 us
      - at most 2 us
    * - Supply power, 8 points (power)
-     - 0.652 mW
+     - 0.651 mW
      - 
      - 
      - at most 2.2 mW
    * - Supply power, 16 points (power)
-     - 0.369 mW
+     - 0.368 mW
      - 
      - 
      - at most 1.32 mW
    * - 16-point over 8-point power (power)
-     - 0.566
+     - 0.565
      - 
      - 
      - at most 0.60
    * - Drawn multiplier: charge missing 7 ns after a full-scale step, share of a piece (mult_settle, extracted)
      - 0.131 %
-     - 0.166 %
-     - 0.097 %
+     - 0.165 %
+     - 0.096 %
      - at most 1 %
 
 The 16-point frame at the other two corners gives 35.7 dB at slow_cold and 40.4 dB at

@@ -529,16 +529,29 @@ Clock driver
 - **Clock through a kit buffer.** Every bench now drives clk from ``sg13g2_buf_4`` at
   transistor level, fed by the pulse source, on a supply source of its own (``clkdd`` at the
   corner's vdd), as the last buffer of a clock tree would on a chip. Its supply current stays
-  out of the channel's, so the power rows are unchanged in kind. The buffer replaces the
-  50 ohm source that stopped gear at clk edges, because its output is a node of about 50 ps
-  behind a driver and not a few picoseconds behind a resistor. No run has stopped at clk
-  since. The pending row clock_source is gone.
+  out of the channel's, so the power rows still count the channel alone. The buffer replaces
+  the 50 ohm source that stopped gear at clk edges, because its output is a node driven by a
+  gate and not a few picoseconds behind a resistor. No channel run of the step trials or of
+  the clean-clone run of commit 264c088 stalled. The pending row clock_source is gone.
 - **Cost of the buffer.** Its output edge is sharper than the 1 ns pulse, and a two-symbol
   trim run at tt (nominal, xtrtol 1) took 5953 accepted time points against 5296 in the
   profile of the same deck with clk driven directly. At xtrtol 3 with the loose tolerances
-  below, the same deck took 3111 points with ``sg13g2_buf_4``, 3532 with ``sg13g2_buf_1``
-  (slower edges, more points) and 2587 with clk driven directly (hand runs of the deck
-  written by ``tools/step_check.py``, ``build/steps/buftest``). We kept ``sg13g2_buf_4``.
+  below, the same deck took 3111 accepted points and 16,695 Newton iterations with
+  ``sg13g2_buf_4``, 2905 and 15,015 with ``sg13g2_buf_1``, and 2181 and 10,967 with clk
+  driven directly (``sg13g2_buf_4`` from the step trials, the others hand runs of the same
+  deck on a shared machine). The weaker buffer saved 10 % of the iterations, and we kept
+  ``sg13g2_buf_4``.
+  The buffer's edges are now a large part of a channel run's cost (``signoff/pending``,
+  ci_time).
+- **Mismatch samples moved.** The kit's mismatch draws follow the order in which devices are
+  instantiated, and the buffer's four transistors come ahead of the channel in the channel
+  decks. So every offset sample of the run of commit 264c088 is a new draw, not the sample of
+  the same number before. With the buffer placed after the channel, the trim run of
+  fast_hot sample 3 read -35.42 and 28.53 mV in I at codes 8 and 23 against -36.64 and
+  20.11 mV in that run (hand run of its deck, ``build/steps/order``). That, and not the step
+  control, is why the worst trimmed offset at fast_hot went from 0.43 to 0.61 mV and the
+  worst untrimmed offset from 2.29 to 5.06 mV between the two runs. We kept the buffer where
+  it is, because neither order is more right than the other.
 - **Block benches.** The integrator decks and ``mult_settle`` take the same buffer, the
   static clock of ``integ_ac`` too. The integrator figures moved by at most 0.01 % (idd8
   137.53 to 137.54 uA, cm_start 0.3268 to 0.3264 V, r_out 103.53 to 103.51 ohm, tt) and the
@@ -614,3 +627,53 @@ Stability and power run time
   most of a clock cycle's 250 or so points fall at its edges. The datasheet still asks for
   16 reset cycles before a bin is read, because the bins need them and the supply current
   does not.
+
+Step control
+------------
+
+ngspice sets trtol to 1 in any deck with an XSPICE device and ignores ``.option trtol``, so
+the channel runs stepped at trtol 1 whatever the deck asked. ``set xtrtol=N`` before the
+analysis keeps N. We chose each channel bench's step control and tolerances from trials
+against the same bench at xtrtol 1 with the default tolerances, the settings every channel
+run had before. Each trial is a bench of ``tools/steps.toml`` (``python3 tools/step_check.py
+BENCH XTRTOL [loose]``), run nominal at the three locked corners with the clock buffer in
+place, with "loose" standing for chgtol 3e-14, abstol 1e-10 and vntol 1e-5
+(``channel.LOOSE``). The bounds were 10 uV input-referred on every shorted bin (both trim
+codes of the trim run and the shorted symbols of the corner run), 0.1 % on the carrier's
+gain and 0.1 dB on the frame's SNDR. Bins are referred to the input through the reference
+run's gain. The table below is written by ``tools/step_table.py``; its time points are the
+accepted points of the trim run and of the main run. The 16-point frame ran at tt alone,
+where its row is.
+
+.. include:: step_control_table.rst
+
+- **Trim runs.** xtrtol 2 with the loose tolerances moved the trim bins by at most 4.6 uV at
+  8 points and 2.8 uV at 16 points. At xtrtol 3 a trim bin moved by 11.3 uV at fast_hot and
+  at xtrtol 5 by 18.2 uV, so every trim run takes xtrtol 2 with the loose tolerances. Its
+  Newton iterations fell from about 29,900 to 18,500 to 19,200 at 8 points and from about
+  47,400 to 29,800 to 31,200 at 16 points.
+- **Offset corner runs.** xtrtol 2 with the loose tolerances moved the shorted bins by at
+  most 4.8 uV at 8 points and 3.4 uV at 16 points, and the gain by at most 0.014 %. xtrtol 3
+  and 5 also stayed within 10 uV at 8 points (5.2 and 8.6 uV), but the 8-point corner run at
+  xtrtol 5 took as many Newton iterations as at xtrtol 2 at fast_hot (29,590 against 29,288),
+  because each point then needs more of them. Both offset benches take xtrtol 2 with the loose
+  tolerances for both runs.
+- **8-point frame.** Its SNDR moved by 0.33 dB at fast_hot with the loose tolerances alone,
+  by up to 0.39 dB at xtrtol 2 and by up to 0.56 dB at xtrtol 5, while its bins and gain
+  moved little. The frame run keeps the reference settings, and its trim run takes xtrtol 2
+  with the loose tolerances, the trim deck that the offset bench checked. The frame run is
+  150,000 Newton iterations at every corner, most of the bench.
+- **16-point frame.** At tt, xtrtol 5 with the loose tolerances moved the SNDR by 0.015 dB
+  and the gain by 0.002 %, and cut the frame run from 287,000 to 151,000 Newton iterations
+  (xtrtol 2: 0.023 dB and 186,000). The frame run takes xtrtol 5 with the loose tolerances,
+  and the trim run xtrtol 2. Its row is at tt alone, and ``make frame16-corners`` runs it at
+  the extremes with settings that were not compared there.
+- **What was not tried.** Per-corner settings, xtrtol 2 without the loose tolerances on the
+  8-point frame, and any mismatch sample: every trial ran nominal, while the offset rows run
+  8 samples. A run that stalls still falls back to the reference settings and the solver
+  ladder.
+- **Runs.** The trials ran as ``signoff sim`` of these benches on a machine shared with
+  other runs, so wall times are not comparable and only time points and iterations are
+  given. ``offset`` at xtrtol 5 ran at tt first and at the extremes later. A run of
+  ``offset`` at xtrtol 3 without the loose tolerances, and one of the 16-point frame with the
+  loose tolerances alone, were stopped before they gave figures and are not in the table.

@@ -21,7 +21,7 @@ bias current halves.
 
 ## Results
 
-All figures come from the whole sign-off run of commit 871034e made by `.ci/run` in a clean
+All figures come from the whole sign-off run of commit 264c088 made by `.ci/run` in a clean
 clone with an empty HOME (`doc/bench_times.rst` records its run times, and `doc/datasheet.rst`
 has more figures). The channel rows simulate the drawn multiplier cell from its extracted
 layout and the other blocks as schematics with estimated wire loads; the drawn cell's own row
@@ -29,24 +29,24 @@ comes from Magic's extraction of the cell. The real-number model is not built.
 
 | Row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 43.9 dB | 38.5 dB | 42.1 dB | ≥ 25 dB | met |
+| bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 43.9 dB | 38.4 dB | 41.8 dB | ≥ 25 dB | met |
 | bin_sndr_16 | Bin SNDR, 16 points (frame16) | 37.0 dB |  |  | ≥ 24 dB, stretch | met |
-| offset_trimmed | Offset after trim, worst of 8 (offset) | 0.32 mV | 0.43 mV | 0.43 mV | ≤ 1.0 mV | met |
-| offset_trimmed_bin2 | Offset at bin 2 with the bin-1 code, worst of 8 (offset) | 0.36 mV | 0.54 mV | 0.47 mV | ≤ 1.0 mV | met |
-| offset_ready | Symbol 0 against symbol 2, shorted, worst of 8 (offset) | 0.012 mV | 0.019 mV | 0.007 mV | ≤ 0.1 mV | met |
-| offset_untrimmed | Offset before trim, worst of 8, read at 27 C and 1.2 V at the corner's process and referred to the input through the corner's gain (offset) | 2.15 mV | 2.29 mV | 2.15 mV | reported |  |
-| offset16_trimmed | Offset after trim, 16 points, worst of 2 (offset16) | 0.32 mV | 0.38 mV | 0.27 mV | ≤ 1.0 mV | met |
+| offset_trimmed | Offset after trim, worst of 8 (offset) | 0.42 mV | 0.47 mV | 0.61 mV | ≤ 1.0 mV | met |
+| offset_trimmed_bin2 | Offset at bin 2 with the bin-1 code, worst of 8 (offset) | 0.38 mV | 0.45 mV | 0.64 mV | ≤ 1.0 mV | met |
+| offset_ready | Symbol 0 against symbol 2, shorted, worst of 8 (offset) | 0.016 mV | 0.028 mV | 0.008 mV | ≤ 0.1 mV | met |
+| offset_untrimmed | Offset before trim, worst of 8, read at 27 C and 1.2 V at the corner's process and referred to the input through the corner's gain (offset) | 4.82 mV | 5.06 mV | 4.71 mV | reported |  |
+| offset16_trimmed | Offset after trim, 16 points, worst of 2 (offset16) | 0.22 mV | 0.34 mV | 0.22 mV | ≤ 1.0 mV | met |
 | ota_phase_margin | OTA phase margin (stability) | 86.0° | 85.2° | 86.7° | ≥ 55° | met |
 | cm_phase_margin | Common-mode loops (stability) | 68.8° | 74.1° | 64.1° | ≥ 55° | met |
 | level_loop_phase_margin | Coefficient generator's level loop (stability) | 74.0° | 70.2° | 80.8° | ≥ 55° | met |
 | headroom_*_v | Smallest V_DS − V_DSAT over OTA, coefficient, multiplier and bias paths (stability) | 0.072 V | 0.074 V | 0.067 V | ≥ 0.05 V | met |
-| reset_residual | Residual 40 ns after reset (reset) | 0.00058 % | 0.00760 % | 0.00003 % | ≤ 0.5 % | met |
+| reset_residual | Residual 40 ns after reset (reset) | 0.00058 % | 0.00703 % | 0.00003 % | ≤ 0.5 % | met |
 | bias_startup | Start-up after the ramp (startup) | 0.006 µs | 0.015 µs | 0 µs | ≤ 2 µs | met |
 | startup_dead_state | Start-up from the dead state (startup) | 0.18 µs | 0.19 µs | 0.10 µs | ≤ 2 µs | met |
-| power_8 | Power, 8 points (power) | 0.652 mW |  |  | ≤ 2.2 mW | met |
-| power_16 | Power, 16 points (power) | 0.369 mW |  |  | ≤ 1.32 mW | met |
-| power_ratio | Power ratio, 16 over 8 points (power) | 0.566 |  |  | ≤ 0.60 | met |
-| mult_late_charge | Drawn multiplier: charge missing when the window opens (mult_settle, extracted) | 0.131 % | 0.166 % | 0.097 % | ≤ 1 % | met |
+| power_8 | Power, 8 points (power) | 0.651 mW |  |  | ≤ 2.2 mW | met |
+| power_16 | Power, 16 points (power) | 0.368 mW |  |  | ≤ 1.32 mW | met |
+| power_ratio | Power ratio, 16 over 8 points (power) | 0.565 |  |  | ≤ 0.60 | met |
+| mult_late_charge | Drawn multiplier: charge missing when the window opens (mult_settle, extracted) | 0.131 % | 0.165 % | 0.096 % | ≤ 1 % | met |
 | model_agreement | Model against transistors | | | | ≤ 0.5 dB | not built, pending |
 | sequencer_bench, sequencer_reset, flow_* | Sequencer bench, reset test, flow | | | | | not built, pending |
 
@@ -64,7 +64,7 @@ shim, Icarus Verilog, Yosys, Magic, the klayout Python module and the IHP SG13G2
 project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN`
 means that every failure is on the list in `signoff/pending`.
 
-Run the main job, the 8-point frame at the typical corner (about 25 minutes of one core):
+Run the main job, the 8-point frame at the typical corner (about 30 minutes of one core):
 
     make frame8
 
