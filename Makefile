@@ -84,7 +84,7 @@ frame8: requirements all
 # STEP CONTROL OF THE CHANNEL BENCHES
 # Each channel bench, nominal, at the settings that were tried against its run at xtrtol 1;
 # tools/step_table.py writes the comparison into doc/step_control_table.rst.
-STEP_BENCHES := offset_x1 offset_x1l offset_x2l offset_x3l offset_x5l frame8_x1 frame8_x1l frame8_x2l frame8_x5l offset16_x1 offset16_x2l offset16_x5l
+STEP_BENCHES := offset_x1 offset_x1l offset_x2l offset_x3l offset_x5l frame8_x1 frame8_x1l frame8_x2l frame8_x5l offset16_x1 offset16_x2l offset16_x5l frame8_x2 frame8_x1t
 
 step-check: requirements all
 	signoff sim tools/steps.toml $(STEP_BENCHES) --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/steps/corners

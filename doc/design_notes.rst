@@ -582,6 +582,9 @@ Block benches on the drawn cell
   against 23.918 uA/V, G16/G8 0.50173 against 0.50285, trim unit 5.961 against 5.962 nA,
   tail, sink and fold margins within 5 mV, deviation from a straight line 3.871 against
   3.967 %.
+- **make blocks.** At commit de142d8 ``make blocks JOBS=4`` ran every block bench at the three
+  locked corners, with no error and every log check passed, in about 17 minutes beside
+  three other runs.
 
 Stability and power run time
 ----------------------------
@@ -660,7 +663,9 @@ where its row is.
   tolerances for both runs.
 - **8-point frame.** Its SNDR moved by 0.33 dB at fast_hot with the loose tolerances alone,
   by up to 0.39 dB at xtrtol 2 and by up to 0.56 dB at xtrtol 5, while its bins and gain
-  moved little. The frame run keeps the reference settings, and its trim run takes xtrtol 2
+  moved little, and xtrtol 2 without the loose tolerances moved it by 0.26 dB at fast_hot
+  (``signoff sim tools/steps.toml frame8_x2 --corner fast_hot``, 119,320 Newton iterations in
+  the frame run). The frame run keeps the reference settings, and its trim run takes xtrtol 2
   with the loose tolerances, the trim deck that the offset bench checked. The frame run is
   150,000 Newton iterations at every corner, most of the bench.
 - **16-point frame.** At tt, xtrtol 5 with the loose tolerances moved the SNDR by 0.015 dB
@@ -669,8 +674,8 @@ where its row is.
   and the trim run xtrtol 2. Its row is at tt alone, and ``make frame16-corners`` runs it at
   the extremes with settings that were not compared there.
 - **What was not tried.** Per-corner settings, xtrtol 2 without the loose tolerances on the
-  8-point frame, and any mismatch sample: every trial ran nominal, while the offset rows run
-  8 samples. A run that stalls still falls back to the reference settings and the solver
+  8-point frame at tt and slow_cold, and any mismatch sample: every trial ran nominal, while
+  the offset rows run 8 samples. A run that stalls still falls back to the reference settings and the solver
   ladder.
 - **Runs.** The trials ran as ``signoff sim`` of these benches on a machine shared with
   other runs, so wall times are not comparable and only time points and iterations are

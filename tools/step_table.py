@@ -74,7 +74,7 @@ def main(output, source, *folders):
         if reference is None:
             raise SystemExit(f"error: no xtrtol 1 reference for {bench} at {corner}")
         change = compare(values, reference[0], 16 if bench.endswith("16") else 8)
-        label = f"xtrtol {setting[1:].rstrip('l')}" + (", loose" if setting.endswith("l") else "")
+        label = f"xtrtol {setting[1:].rstrip('lt')}" + {"l": ", loose", "t": ", reltol 1e-4"}.get(setting[-1], "")
         ratio = (trim_points + main_points) / (reference[1] + reference[2])
         lines += [f"   * - {bench}", f"     - {corner}", f"     - {label}", f"     - {trim_points}, {main_points}",
                   f"     - {ratio:.2f}", f"     - {_cell(change['trim_uv'], '.1f')}",
