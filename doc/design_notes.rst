@@ -668,6 +668,15 @@ where its row is.
   the frame run). The frame run keeps the reference settings, and its trim run takes xtrtol 2
   with the loose tolerances, the trim deck that the offset bench checked. The frame run is
   150,000 Newton iterations at every corner, most of the bench.
+- **How far the reference is converged.** The same frame at xtrtol 1 and reltol 1e-4
+  (``signoff sim tools/steps.toml frame8_x1t --corner tt,fast_hot``, about twice the
+  iterations) read 43.789 dB at tt and 42.032 dB at fast_hot, against 43.881 and 41.810 dB
+  from the reference at reltol 1e-3. So at fast_hot the reference itself is 0.22 dB from a
+  tighter solution, more than the 0.1 dB bound, and xtrtol 2 without the loose tolerances
+  (42.069 dB) lies closer to it than the reference does. A bound of 0.1 dB on this frame is
+  therefore a comparison with a reference at reltol 1e-4, which costs twice the reference's
+  time; it has not been made for the cheaper settings at every corner, and the frame run
+  keeps the reference settings until it is (``signoff/pending``, ci_time).
 - **16-point frame.** At tt, xtrtol 5 with the loose tolerances moved the SNDR by 0.015 dB
   and the gain by 0.002 %, and cut the frame run from 287,000 to 151,000 Newton iterations
   (xtrtol 2: 0.023 dB and 186,000). The frame run takes xtrtol 5 with the loose tolerances,
