@@ -554,8 +554,9 @@ Clock driver
   it is, because neither order is more right than the other.
 - **Block benches.** The integrator decks and ``mult_settle`` take the same buffer, the
   static clock of ``integ_ac`` too. The integrator figures moved by at most 0.01 % (idd8
-  137.53 to 137.54 uA, cm_start 0.3268 to 0.3264 V, r_out 103.53 to 103.51 ohm, tt) and the
-  drawn cell's row by at most 0.0011 % absolute (0.166253 to 0.165188 % at slow_cold).
+  137.53 to 137.54 uA, cm_start 0.3268 to 0.3264 V, r_out 103.53 to 103.51 ohm, schematic
+  block benches at tt, before and after the change) and the drawn cell's row by at most
+  0.0011 % absolute (0.166253 to 0.165188 % at slow_cold, ``mult_settle`` on the extraction).
 
 Block benches on the drawn cell
 -------------------------------
