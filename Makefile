@@ -7,7 +7,7 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 blocks step-check crossings no-injector yield8 frame16-corners offset16-sweep clean
+.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 plots blocks step-check crossings no-injector yield8 frame16-corners offset16-sweep clean
 
 all: seq gates layout merged
 
@@ -64,6 +64,15 @@ merged: build/merged/lufdex_mult_cell.spice
 build/merged/lufdex_mult_cell.spice: $(LAYOUT)/lufdex_mult_cell.gds spice/lufdex_mult_cell.spice tools/merge_fingers.py
 	signoff extract signoff/lufdex_mult.toml lufdex_mult_cell
 	$(PYTHON) tools/merge_fingers.py build/extracted/lufdex_mult_cell.spice $@
+
+# DATASHEET PLOTS
+# The PNGs in doc/ are drawn from the folder of a whole sign-off run, and LABEL names the run
+# on every plot.
+RUN ?= build/signoff/lufdex
+LABEL ?= local sign-off run
+
+plots:
+	$(PYTHON) -m lufdex.plots $(RUN) "$(LABEL)"
 
 # TEST FRAMES
 cases:

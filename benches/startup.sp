@@ -20,6 +20,8 @@ XD6 it_i it_i 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 XD7 it_q it_q 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
+set wr_singlescale
+set wr_vecnames
 save vm4#branch vdd xbias.vbn xbias.vbp
 
 * RUNNING CURRENT, FORCED START
@@ -76,6 +78,7 @@ foreach ramp 1u 100u
   end
   echo "time_us = $&tsettle"
   echo "settled_$ramp = $&final_in"
+  wrdata startup_{$ramp}.txt vm4#branch
 end
 
 * DEAD STATE
@@ -115,5 +118,6 @@ echo "dead_time_us = $&dead_us"
 echo "settled_dead = $&final_in"
 echo "dead_vbn_start_v = $&vbn_start"
 echo "dead_vbp_start_v = $&vbp_start"
+wrdata startup_dead.txt vm4#branch
 .endc
 .end

@@ -692,3 +692,67 @@ where its row is.
   given. ``offset`` at xtrtol 5 ran at tt first and at the extremes later. A run of
   ``offset`` at xtrtol 3 without the loose tolerances, and one of the 16-point frame with the
   loose tolerances alone, were stopped before they gave figures and are not in the table.
+
+Channel run cost
+----------------
+
+A channel run's time is Newton iterations times the load of every device. A profile of the
+trim deck of tt sample 1 from the clean-clone run of commit 264c088 (``perf`` over its first
+60 s, xtrtol 2 with the loose tolerances) put 50 % of the CPU in the PSP model's evaluation
+and loading, 14 % in the maths library's pow, log and exp (mostly for PSP), 4 % in the rppd
+model (r3_cmc) and 24 % in ngspice itself. ngspice's own accounting of the whole deck gave
+152 s of 180 s to loading the matrix and 3.4 s to solving it, 7.7 ms a Newton iteration. The
+iterations gather at the clock edges, about 270 in each half period, while the quiet 20 ns
+that follow take about six time points.
+
+We tried every cut below on that deck, with the trim bins at codes 8 and 23 compared with the
+deck as CI ran it (input-referred through the corner's gain). Only the Newton iterations are
+compared, because the runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Newton iterations
+     - Largest bin change (uV)
+   * - none (xtrtol 2, loose tolerances)
+     - 19,779
+     - 0
+   * - trapezoidal rule, xmu 0.45
+     - 16,689
+     - 15.7
+   * - extracted capacitors under 0.1 fF left out (722 of 1489)
+     - 19,736
+     - 7.2
+   * - gear with maxord 3
+     - 19,779
+     - 0
+   * - ramp and reset cycles at xtrtol 7, then xtrtol 2 (stop and resume)
+     - 18,732
+     - 1.5
+   * - ramp and reset cycles at xtrtol 4, then xtrtol 2
+     - 18,605
+     - 0.9
+   * - clock pulse as a behavioural source, which sets no breakpoints
+     - stopped at inp at 0.706 us on 'timestep too small'
+     - none
+   * - clk driven directly, no buffer (a reference only, the mismatch draws move)
+     - 15,637
+     - none
+
+- **Reset cycles.** With 8 or 12 reset cycles instead of 16, the trim run and the corner run
+  of sample 1 at each locked corner moved the trim bin at code 8 by up to 32 and 12.6 uV and
+  the bin of symbol 0 by up to 24 and 8.4 uV (hand runs of the signoff decks through
+  ``lufdex.channel``). The channel still settles at the microvolt level after 12 cycles, so
+  the 16 cycles stand.
+- **Larger steps.** A larger xtrtol cuts time points but not iterations, because each point
+  then takes more of them. The corner run at xtrtol 5 took as many iterations as at xtrtol 2
+  (step control, above), and the reset cycles at xtrtol 7 saved 5 %.
+- **What sets the cost.** The iterations at each edge come from the switching of the clock
+  buffer, the kit cells of the two CMFB non-overlap generators, the sequencer's bridges and
+  the chop and coefficient switches, and every iteration evaluates every PSP device of the
+  channel. None of the changes that kept the bins within 10 uV cut more than 6 %. The
+  sign-off's time is set by the circuit time its rows need: 24 offset samples of two runs,
+  three 8-point frames, six 16-point offset samples and the 16-point frame. With the
+  present channel and benches the 250 core-minutes asked for the present sign-off are out of
+  reach, and the rows and samples are locked (``signoff/pending``, ci_time).
