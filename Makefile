@@ -7,7 +7,7 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 blocks step-check crossings no-injector yield8 frame16-corners offset16-sweep clean
+.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 blocks step-check crossings no-injector yield8 frame16-corners offset16-sweep flow clean
 
 all: seq gates layout merged
 
@@ -30,6 +30,11 @@ $(SEQ)/lufdex_seq.json: rtl/lufdex_seq.sv
 
 $(SEQ)/lufdex_seq_gates.spice: $(SEQ)/lufdex_seq.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< lufdex_seq $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
+
+# SEQUENCER THROUGH THE OPENROAD FLOW
+# Runs in build/flow and prints the route violations and the worst slack of each corner.
+flow:
+	$(PYTHON) -m lufdex.flow
 
 # DRAWN MULTIPLIER CELL
 # Magic leaves EXTBlock off the rppd bodies, so tools/extblock.py adds it to the GDS that
