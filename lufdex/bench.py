@@ -118,11 +118,14 @@ def offset_bench(points: int, solvers: tuple):
 
 def power_bench():
     header, netlist, folder = _environment()
-    p8 = power.run_length(header, netlist, folder, 0)
+    p8, shares8 = power.run_length(header, netlist, folder, 0)
     _figure("p8_mw", p8)
-    p16 = power.run_length(header, netlist, folder, 1)
+    p16, shares16 = power.run_length(header, netlist, folder, 1)
     _figure("p16_mw", p16)
     _figure("ratio_16_8", p16 / p8)
+    for points, shares in ((8, shares8), (16, shares16)):
+        for group, value in shares.items():
+            _figure(f"p{points}_{group}_mw", value)
 
 
 def main(argv=None, solvers=None):

@@ -26,11 +26,55 @@ SOLVER_OPTIONS = ("reltol=1e-4 gmin=1e-10 klu", "reltol=1e-4 gmin=1e-10 cshunt=1
                   "reltol=1e-4 gmin=1e-10 cshunt=1e-18 rshunt=1e12 klu")
 
 
-def deck(header: str, netlist: Path, length: int, options: str) -> str:
+# SUPPLY SPLIT
+# Each block of the core and the sequencer draws from vdd through an ammeter of its own, in a
+# copy of lufdex_core whose blocks take their supply from extra pins.
+GROUPS = {"xbias": "bias", "xcoeff": "coeff", "xmult_i": "mult", "xmult_q": "mult",
+          "xinteg_i": "integ", "xinteg_q": "integ"}
+SPLIT = ("bias", "coeff", "mult", "integ", "seq")
+
+
+def split_core(text: str) -> str:
+    lines, joined = [], []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    inside, found = False, set()
+    for line in joined:
+        words = line.split()
+        if words[:2] == [".subckt", "lufdex_core"]:
+            if words[-2:] != ["vdd", "vss"]:
+                raise SimulationError("lufdex_core does not end its pins with vdd vss")
+            line = " ".join(["lufdex_core_split" if word == "lufdex_core" else word for word in words]
+                            + [f"vdd_{group}" for group in SPLIT[:-1]])
+            inside = True
+        elif words and words[0] == ".ends" and inside:
+            line = ".ends lufdex_core_split"
+            inside = False
+        elif inside and words and words[0].lower() in GROUPS:
+            if words[-3:-1] != ["vdd", "vss"]:
+                raise SimulationError(f"{words[0]} does not take vdd vss as its last pins")
+            words[-3] = f"vdd_{GROUPS[words[0].lower()]}"
+            found.add(words[0].lower())
+            line = " ".join(words)
+        lines.append(line)
+    if found != set(GROUPS):
+        raise SimulationError(f"lufdex_core lacks {', '.join(sorted(set(GROUPS) - found))}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(header: str, netlist: Path, length: int, options: str, core: Path) -> str:
     text = DECK.read_text()
+    ammeters = "\n".join(f"vm_{group} vdd vdd_{group} 0" for group in SPLIT)
     for old, new in ((OPTIONS_LINE, f".option {options}"), ("set len = 0", f"set len = {length}"),
                      (".include ../build/seq/lufdex_seq_gates.spice", f".include {GATES}"),
-                     (".include ../spice/lufdex_core.spice", f".include {CORE}")):
+                     (".include ../spice/lufdex_core.spice", f".include {core}\n{ammeters}"),
+                     ("neg_q chop rst_int valid vdd 0 lufdex_seq_gates", "neg_q chop rst_int valid vdd_seq 0 lufdex_seq_gates"),
+                     ("outip outin outqp outqn vdd 0 lufdex_core",
+                      "outip outin outqp outqn vdd 0 " + " ".join(f"vdd_{group}" for group in SPLIT[:-1])
+                      + " lufdex_core_split")):
         if old not in text:
             raise SimulationError(f"{DECK.name}: no line '{old}' to replace")
         text = text.replace(old, new)
@@ -40,12 +84,14 @@ def deck(header: str, netlist: Path, length: int, options: str) -> str:
     return "\n".join([title, header, f".include {netlist}", f".include {kit_cells()}", body])
 
 
-def run_length(header: str, netlist: Path, folder: Path, length: int) -> float:
-    """Supply power in mW over one running symbol; 0 is 8 points and 1 is 16 points."""
+def run_length(header: str, netlist: Path, folder: Path, length: int) -> tuple:
+    """Supply power in mW over one running symbol, and each block's share; 0 is 8 points and 1 is 16."""
     name = f"power{8 * (1 + length)}"
+    core = folder / "lufdex_core_split.spice"
+    core.write_text(split_core(CORE.read_text()).replace(".include lufdex_", f".include {CORE.parent}/lufdex_"))
     for attempt, options in enumerate(SOLVER_OPTIONS):
         deck_path = folder / f"{name}.sp"
-        deck_path.write_text(deck(header, netlist, length, options))
+        deck_path.write_text(deck(header, netlist, length, options, core))
         log_path = folder / f"{name}.log"
         with open(log_path, "w") as log:
             result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log,
@@ -53,8 +99,9 @@ def run_length(header: str, netlist: Path, folder: Path, length: int) -> float:
         log_text = log_path.read_text(errors="replace")
         problems = [line for line in log_text.splitlines() if _FATAL.search(line)]
         found = re.findall(r"^p_mw = (\S+)", log_text, re.MULTILINE)
-        if result.returncode == 0 and not problems and len(found) == 1:
-            return float(found[0])
+        shares = {group: re.findall(rf"^p_{group}_mw = (\S+)", log_text, re.MULTILINE) for group in SPLIT}
+        if result.returncode == 0 and not problems and len(found) == 1 and all(len(v) == 1 for v in shares.values()):
+            return float(found[0]), {group: float(value[0]) for group, value in shares.items()}
         stalled = any("timestep too small" in line.lower() for line in problems)
         if stalled and attempt + 1 < len(SOLVER_OPTIONS):
             log_path.rename(folder / f"{name}_attempt{attempt + 1}.log")
@@ -62,5 +109,5 @@ def run_length(header: str, netlist: Path, folder: Path, length: int) -> float:
                   file=sys.stderr)
             continue
         raise SimulationError(f"{name}: ngspice failed ({result.returncode}): "
-                              f"{'; '.join(problems[:3]) or f'{len(found)} p_mw lines'}")
+                              f"{'; '.join(problems[:3]) or f'{len(found)} p_mw lines, or a share missing'}")
     raise SimulationError(f"{name}: no run completed")
