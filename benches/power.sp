@@ -47,7 +47,7 @@ cv valid 0 10f
 .control
 * python3 -m lufdex.bench power sets the length here and runs the deck once a length.
 set len = 0
-save vdd vdd#branch valid vm_bias#branch vm_coeff#branch vm_mult#branch vm_integ#branch vm_seq#branch
+save vdd vdd#branch valid vm_bias#branch vm_coeff#branch vm_mult#branch vm_integ#branch
 alterparam len=$len
 reset
 let piece = 50e-9*(1 + $len)
@@ -67,7 +67,7 @@ echo "p_mw = $&p_mw"
 
 * SHARES
 * lufdex/power.py puts an ammeter in each block's supply.
-foreach group bias coeff mult integ seq
+foreach group bias coeff mult integ
   let share_w = v(vdd)*vm_{$group}#branch
   meas tran share avg share_w from=$tp0v to=$t1v
   let share_mw = share*1e3

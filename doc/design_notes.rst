@@ -663,29 +663,22 @@ where its row is.
   because each point then needs more of them. Both offset benches take xtrtol 2 with the loose
   tolerances for both runs.
 - **8-point frame.** Its SNDR moved by 0.33 dB at fast_hot with the loose tolerances alone,
-  by up to 0.39 dB at xtrtol 2 and by up to 0.56 dB at xtrtol 5, while its bins and gain
-  moved little, and xtrtol 2 without the loose tolerances moved it by 0.26 dB at fast_hot
-  (``signoff sim tools/steps.toml frame8_x2 --corner fast_hot``, 119,320 Newton iterations in
-  the frame run). The frame run keeps the reference settings, and its trim run takes xtrtol 2
-  with the loose tolerances, the trim deck that the offset bench checked. The frame run is
-  150,000 Newton iterations at every corner, most of the bench.
-- **How far the reference is converged.** The same frame at xtrtol 1 and reltol 1e-4
-  (``signoff sim tools/steps.toml frame8_x1t --corner tt,fast_hot``, about twice the
-  iterations) read 43.789 dB at tt and 42.032 dB at fast_hot, against 43.881 and 41.810 dB
-  from the reference at reltol 1e-3. So at fast_hot the reference itself is 0.22 dB from a
-  tighter solution, more than the 0.1 dB bound, and xtrtol 2 without the loose tolerances
-  (42.069 dB) lies closer to it than the reference does. A bound of 0.1 dB on this frame is
-  therefore a comparison with a reference at reltol 1e-4, which costs twice the reference's
-  time; it has not been made for the cheaper settings at every corner, and the frame run
-  keeps the reference settings until it is (``signoff/pending``, ci_time).
+  by up to 0.39 dB at xtrtol 2 with them and by up to 0.56 dB at xtrtol 5, while its bins and
+  gain moved little. The same frame at xtrtol 1 and reltol 1e-4 (``signoff sim
+  tools/steps.toml frame8_x1t``, about twice the iterations) showed why: it read 43.789,
+  38.553 and 42.032 dB at tt, slow_cold and fast_hot, so the reference at reltol 1e-3 is
+  itself 0.09, 0.13 and 0.22 dB from a tighter solution. Against that run, xtrtol 2 with the
+  default tolerances (``frame8_x2``) is within 0.055 dB and 0.064 % at every corner (43.785,
+  38.498 and 42.069 dB) and took 119,320 Newton iterations in the frame run at fast_hot
+  against about 150,000. The frame run takes xtrtol 2 with the default tolerances, and its
+  trim run xtrtol 2 with the loose tolerances, the trim deck that the offset bench checked.
 - **16-point frame.** At tt, xtrtol 5 with the loose tolerances moved the SNDR by 0.015 dB
   and the gain by 0.002 %, and cut the frame run from 287,000 to 151,000 Newton iterations
   (xtrtol 2: 0.023 dB and 186,000). The frame run takes xtrtol 5 with the loose tolerances,
   and the trim run xtrtol 2. Its row is at tt alone, and ``make frame16-corners`` runs it at
   the extremes with settings that were not compared there.
-- **What was not tried.** Per-corner settings, xtrtol 2 without the loose tolerances on the
-  8-point frame at tt and slow_cold, and any mismatch sample: every trial ran nominal, while
-  the offset rows run 8 samples. A run that stalls still falls back to the reference settings and the solver
+- **What was not tried.** Per-corner settings, and any mismatch sample: every trial ran
+  nominal, while the offset rows run 8 samples. A run that stalls still falls back to the reference settings and the solver
   ladder.
 - **Runs.** The trials ran as ``signoff sim`` of these benches on a machine shared with
   other runs, so wall times are not comparable and only time points and iterations are
@@ -756,3 +749,27 @@ compared, because the runs shared the machine.
   three 8-point frames, six 16-point offset samples and the 16-point frame. With the
   present channel and benches the 250 core-minutes asked for the present sign-off are out of
   reach, and the rows and samples are locked (``signoff/pending``, ci_time).
+
+Sequencer bench and flow
+------------------------
+
+- **Self-checking bench.** ``tests/logic/lufdex_tb.sv`` runs the model with its nominal
+  values through every bin of both lengths and checks each piece's coefficients against
+  cos and -sin of 2 pi n k / N, the chop and its sign, reset and valid timing, a reset in
+  mid-symbol and the model's bins against a DFT computed in the bench. The bins must agree
+  within 0.25 mV plus 0.1 %, under a quarter of one trim unit's share of a bin, and the
+  largest difference seen was 0.0102 mV. Mutants tried by hand on copies (the phase
+  restarting one piece late, valid in symbol 0, chop on the rising edge, C_I 1 % high in the
+  model) were all caught. The planted fault takes the Q phase a quarter turn back, so the Q
+  line carries +sin (1918 failures).
+- **Reset test.** It counts outputs that are X or Z after reset, so it sees a register
+  without reset only when its unknown value reaches an output. The chop register without
+  reset gave 234 unknown outputs, and ``started`` 400, but ``phase`` without reset gave none,
+  because the first edge after reset reloads it before any output reads it. That register
+  has its reset all the same.
+- **Flow.** The platform's slow and fast libraries are characterised at 1.08 V, 125 C and at
+  1.32 V, -40 C, wider than the channel's 1.14 to 1.26 V and -20 to 85 C, so the slacks are on
+  the safe side. The SDC assumes that rst_n comes from a register on the same clock, that
+  10 ns of the 50 ns piece covers the logic on either side, and that each output drives one
+  kit gate at the end of a 20 fF wire. The worst setup path is the chop register, which
+  launches on the falling edge and is timed against half a period.

@@ -14,11 +14,11 @@ CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 # Each channel bench's trim run and main run take the loosest settings tried whose figures
 # stayed within 10 uV input-referred (shorted bins) or 0.1 dB and 0.1 % (frame, carrier gain)
 # of the same run at xtrtol 1 at every locked corner where the bench has a row
-# (doc/design_notes.rst, step control). The 8-point frame moved by 0.33 dB at fast_hot with the
-# loose tolerances alone, so its frame run keeps the reference settings.
+# (doc/design_notes.rst, step control). The 8-point frame's SNDR is judged against xtrtol 1 at
+# reltol 1e-4, because the run at reltol 1e-3 was itself 0.22 dB from it at fast_hot.
 TRIM = channel.Solver(2, channel.LOOSE)
 SOLVERS = {
-    "frame8": (TRIM, channel.REFERENCE),
+    "frame8": (TRIM, channel.Solver(2)),
     "frame16": (TRIM, channel.Solver(5, channel.LOOSE)),
     "offset": (TRIM, TRIM),
     "offset16": (TRIM, TRIM),

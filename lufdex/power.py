@@ -18,20 +18,24 @@ _FATAL = re.compile(
 
 # SOLVER LADDER
 # The gate-level sequencer stops gear at reltol 1e-3, and the trapezoidal rule, on 'timestep too
-# small' inside its cells at a rising clk edge, where many flops switch at once. reltol 1e-4
-# with gmin raised to 1e-10 (under 0.1 nA a junction) passed on one circuit and stopped on the
-# next one. A stalled length is run again with 1 aF on every node (cshunt), then with 1 Tohm
-# on every node as well (rshunt, about 1 nA over the thousand nodes).
-SOLVER_OPTIONS = ("reltol=1e-4 gmin=1e-10 klu", "reltol=1e-4 gmin=1e-10 cshunt=1e-18 klu",
+# small' inside its cells at a rising clk edge, where many flops switch at once. Every run takes
+# reltol 1e-4 with gmin raised to 1e-10 (under 0.1 nA a junction) and 1 aF on every node
+# (cshunt). Without cshunt both lengths stopped at the clock buffer's inner node once the
+# ammeters of the supply split were in, and cshunt moved the power by under 0.003 %. A stalled
+# length is run again with 1 Tohm on every node as well (rshunt, about 1 nA over the thousand
+# nodes).
+SOLVER_OPTIONS = ("reltol=1e-4 gmin=1e-10 cshunt=1e-18 klu",
                   "reltol=1e-4 gmin=1e-10 cshunt=1e-18 rshunt=1e12 klu")
 
 
 # SUPPLY SPLIT
-# Each block of the core and the sequencer draws from vdd through an ammeter of its own, in a
-# copy of lufdex_core whose blocks take their supply from extra pins.
+# Each block of the core draws from vdd through an ammeter of its own, in a copy of lufdex_core
+# whose blocks take their supply from extra pins. The sequencer's share is what remains of the
+# supply, because an ammeter in its supply stopped the run at 0.145 us on 'timestep too small'
+# under every option of the ladder.
 GROUPS = {"xbias": "bias", "xcoeff": "coeff", "xmult_i": "mult", "xmult_q": "mult",
           "xinteg_i": "integ", "xinteg_q": "integ"}
-SPLIT = ("bias", "coeff", "mult", "integ", "seq")
+SPLIT = ("bias", "coeff", "mult", "integ")
 
 
 def split_core(text: str) -> str:
@@ -48,7 +52,7 @@ def split_core(text: str) -> str:
             if words[-2:] != ["vdd", "vss"]:
                 raise SimulationError("lufdex_core does not end its pins with vdd vss")
             line = " ".join(["lufdex_core_split" if word == "lufdex_core" else word for word in words]
-                            + [f"vdd_{group}" for group in SPLIT[:-1]])
+                            + [f"vdd_{group}" for group in SPLIT])
             inside = True
         elif words and words[0] == ".ends" and inside:
             line = ".ends lufdex_core_split"
@@ -71,9 +75,8 @@ def deck(header: str, netlist: Path, length: int, options: str, core: Path) -> s
     for old, new in ((OPTIONS_LINE, f".option {options}"), ("set len = 0", f"set len = {length}"),
                      (".include ../build/seq/lufdex_seq_gates.spice", f".include {GATES}"),
                      (".include ../spice/lufdex_core.spice", f".include {core}\n{ammeters}"),
-                     ("neg_q chop rst_int valid vdd 0 lufdex_seq_gates", "neg_q chop rst_int valid vdd_seq 0 lufdex_seq_gates"),
                      ("outip outin outqp outqn vdd 0 lufdex_core",
-                      "outip outin outqp outqn vdd 0 " + " ".join(f"vdd_{group}" for group in SPLIT[:-1])
+                      "outip outin outqp outqn vdd 0 " + " ".join(f"vdd_{group}" for group in SPLIT)
                       + " lufdex_core_split")):
         if old not in text:
             raise SimulationError(f"{DECK.name}: no line '{old}' to replace")
@@ -101,7 +104,10 @@ def run_length(header: str, netlist: Path, folder: Path, length: int) -> tuple:
         found = re.findall(r"^p_mw = (\S+)", log_text, re.MULTILINE)
         shares = {group: re.findall(rf"^p_{group}_mw = (\S+)", log_text, re.MULTILINE) for group in SPLIT}
         if result.returncode == 0 and not problems and len(found) == 1 and all(len(v) == 1 for v in shares.values()):
-            return float(found[0]), {group: float(value[0]) for group, value in shares.items()}
+            total = float(found[0])
+            split = {group: float(value[0]) for group, value in shares.items()}
+            split["seq"] = total - sum(split.values())
+            return total, split
         stalled = any("timestep too small" in line.lower() for line in problems)
         if stalled and attempt + 1 < len(SOLVER_OPTIONS):
             log_path.rename(folder / f"{name}_attempt{attempt + 1}.log")

@@ -291,8 +291,10 @@ def test_power_deck_takes_length_and_options(tmp_path, monkeypatch):
     cells.mkdir(parents=True)
     (cells / "sg13g2_stdcell.spice").write_text("* cells\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    text = power.deck(".temp 27\n", tmp_path / "netlist.spice", 1, power.SOLVER_OPTIONS[1])
+    text = power.deck(".temp 27\n", tmp_path / "netlist.spice", 1, power.SOLVER_OPTIONS[1], tmp_path / "core.spice")
     assert "set len = 1" in text and "set len = 0" not in text
+    assert f".include {tmp_path / 'core.spice'}" in text and "vm_integ vdd vdd_integ 0" in text
+    assert "vdd 0 vdd_bias vdd_coeff vdd_mult vdd_integ lufdex_core_split" in text
     assert f".option {power.SOLVER_OPTIONS[1]}" in text and power.OPTIONS_LINE not in text
     assert text.index(f".include {tmp_path / 'netlist.spice'}") < text.index("sg13g2_stdcell.spice")
 
@@ -301,4 +303,20 @@ def test_power_deck_without_kit_cells_fails(tmp_path, monkeypatch):
     from lufdex import power
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(channel.SimulationError):
-        power.deck("", tmp_path / "netlist.spice", 0, power.SOLVER_OPTIONS[0])
+        power.deck("", tmp_path / "netlist.spice", 0, power.SOLVER_OPTIONS[0], tmp_path / "core.spice")
+
+
+def test_split_core_moves_every_block_to_its_supply():
+    from lufdex import power
+    text = power.split_core(power.CORE.read_text())
+    assert ".subckt lufdex_core_split" in text and ".ends lufdex_core_split" in text
+    for instance, group in power.GROUPS.items():
+        line = next(line for line in text.splitlines() if line.split()[:1] == [instance])
+        assert line.split()[-3:-1] == [f"vdd_{group}", "vss"]
+
+
+def test_split_core_fails_on_a_missing_block():
+    from lufdex import power
+    text = "\n".join(line for line in power.CORE.read_text().splitlines() if not line.startswith("xbias"))
+    with pytest.raises(channel.SimulationError):
+        power.split_core(text)
