@@ -7,7 +7,7 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 blocks step-check crossings no-injector yield8 frame16-corners offset16-sweep clean
+.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 model model-plot blocks step-check crossings no-injector yield8 frame16-corners offset16-sweep clean
 
 all: seq gates layout merged
 
@@ -80,6 +80,17 @@ check: requirements test signoff
 
 frame8: requirements all
 	signoff sim signoff/lufdex.toml frame8 --corner tt
+
+# REAL-NUMBER MODEL
+# model-plot draws the SNDR against input level of a model run; MODEL_LABEL names the run.
+MODEL_RUN ?= build/signoff/lufdex.sim.model/spec/model/tt
+MODEL_LABEL ?= model bench at tt
+
+model: requirements all
+	signoff sim signoff/lufdex.toml model --corner tt
+
+model-plot:
+	$(PYTHON) -m lufdex.model_plot $(MODEL_RUN) "$(MODEL_LABEL)" --out doc/model_sndr_level.png
 
 # STEP CONTROL OF THE CHANNEL BENCHES
 # Each channel bench, nominal, at the settings that were tried against its run at xtrtol 1;

@@ -23,7 +23,7 @@ module lufdex_model (
   localparam int LEVELS = 5;
   localparam int POINTS = 49;
   localparam int GLOBALS = 3;
-  localparam int PER_LENGTH = 14;
+  localparam int PER_LENGTH = 16;
   localparam int TABLE_BASE = GLOBALS + 2 * PER_LENGTH;
   localparam int COUNT = TABLE_BASE + 2 * LEVELS * POINTS;
   localparam real NOISE_STEP_NS = 1.0;
@@ -42,9 +42,11 @@ module lufdex_model (
   real offset_q [0:1];
   real ci [0:1];            // integrating capacitor per side
   real ota_gain [0:1];
+  real sum_share [0:1];     // share of the product current that reaches C_I
   real swing [0:1];         // differential output limit
   real noise_full [0:1];    // product current noise density at full-scale coefficient, A/sqrt(Hz)
   real noise_zero [0:1];    // same at zero coefficient
+  real coeff_delay [0:1];   // from a select or chop change to the coefficient at the quad
   real product [0:1][0:LEVELS-1][0:POINTS-1];  // differential product current, A
 
   bit ready = 0;
@@ -90,6 +92,8 @@ module lufdex_model (
       names[length_base(length) + 11] = {"swing_", suffix};
       names[length_base(length) + 12] = {"noise_full_", suffix};
       names[length_base(length) + 13] = {"noise_zero_", suffix};
+      names[length_base(length) + 14] = {"coeff_delay_", suffix};
+      names[length_base(length) + 15] = {"sum_share_", suffix};
       for (int select = 0; select < LEVELS; select++)
         for (int point = 0; point < POINTS; point++)
           names[table_index(length, select, point)] =
@@ -123,6 +127,8 @@ module lufdex_model (
       values[length_base(length) + 11] = 0.3;
       values[length_base(length) + 12] = 0.0;
       values[length_base(length) + 13] = 0.0;
+      values[length_base(length) + 14] = 0.0;
+      values[length_base(length) + 15] = 1.0;
       for (int select = 0; select < LEVELS; select++)
         for (int point = 0; point < POINTS; point++) begin
           input_v = values[1] + point * values[2];
@@ -148,7 +154,7 @@ module lufdex_model (
     while ($fgets(line, file)) begin
       number++;
       for (int position = 0; position < line.len(); position++)
-        if (line[position] == "#" || line[position] == "\n" || line[position] == "\r") begin
+        if (line[position] == "#" || line[position] == 8'd10 || line[position] == 8'd13) begin
           line = line.substr(0, position - 1);
           break;
         end
@@ -185,6 +191,8 @@ module lufdex_model (
       swing[length]      = values[length_base(length) + 11];
       noise_full[length] = values[length_base(length) + 12];
       noise_zero[length] = values[length_base(length) + 13];
+      coeff_delay[length] = values[length_base(length) + 14];
+      sum_share[length]  = values[length_base(length) + 15];
       for (int select = 0; select < LEVELS; select++)
         for (int point = 0; point < POINTS; point++)
           product[length][select][point] = values[table_index(length, select, point)];
@@ -193,6 +201,9 @@ module lufdex_model (
     for (int length = 0; length < 2; length++) begin
       if (span[length] <= 0.0 || ci[length] <= 0.0 || ota_gain[length] <= 0.0 || swing[length] <= 0.0)
         $fatal(1, "lufdex_model: span, ci, ota_gain and swing must be positive");
+      if (coeff_delay[length] < 0.0) $fatal(1, "lufdex_model: coeff_delay must not be negative");
+      if (sum_share[length] <= 0.0 || sum_share[length] > 1.0)
+        $fatal(1, "lufdex_model: sum_share must lie in (0, 1]");
       for (int select = 1; select < LEVELS; select++)
         if (level[length][select] >= level[length][select - 1])
           $fatal(1, "lufdex_model: coefficient levels must fall from select 0 to select 4");
@@ -265,24 +276,32 @@ module lufdex_model (
     return (2.0 * code - 31.0) * trim_unit[length];
   endfunction
 
-  // The chop swap at the drains reverses the quad's output in chopped half pieces.
-  function automatic real product_current(int length, real input_v, logic [4:0] sel, logic neg,
-                                          logic chopped);
-    real current;
-    current = transfer(length, input_v, line_difference(length, sel, neg, chopped));
-    return chopped === 1'b1 ? -current : current;
-  endfunction
-
-  function automatic real noise_density(int length, logic [4:0] sel);
+  function automatic real noise_density(int length, real difference);
     real magnitude;
-    magnitude = select_level(length, sel);
+    magnitude = difference / span[length];
     return $sqrt(noise_zero[length] ** 2
                  + (noise_full[length] ** 2 - noise_zero[length] ** 2) * magnitude ** 2);
   endfunction
 
+  // COEFFICIENT DELAY
+  // The coefficient that the quad sees follows a select or chop change after coeff_delay,
+  // while the chop swap at the quad's drains reverses the output at once. The delay comes from
+  // the product current of a coefficient generator driving a multiplier, so it holds the
+  // lines' settling and the quad's own lag as one figure.
+  real target_i = 0.0, target_q = 0.0;
+
+  always @(sel_i, neg_i, sel_q, neg_q, chop, len16)
+    if (ready) begin
+      target_i <= #(coeff_delay[len16 === 1'b1] * 1e9) line_difference(len16 === 1'b1, sel_i, neg_i, chop);
+      target_q <= #(coeff_delay[len16 === 1'b1] * 1e9) line_difference(len16 === 1'b1, sel_q, neg_q, chop);
+    end
+
   // INTEGRATORS
-  real current_i = 0.0, current_q = 0.0;  // held since last_s
+  real input_held = 0.0;                  // held since last_s
+  real line_i = 0.0, line_q = 0.0;        // line differences seen by the quads
+  real fixed_i = 0.0, fixed_q = 0.0;      // trim and residual currents
   real noise_i = 0.0, noise_q = 0.0;
+  real chop_sign = 1.0;
   real out_i = 0.0, out_q = 0.0;          // differential outputs
   real last_s = 0.0;
   bit  resetting = 1;
@@ -294,9 +313,11 @@ module lufdex_model (
     return value;
   endfunction
 
-  // Integrate the held currents up to now, then take the present inputs.
+  // Integrate the held state up to now, then take the present inputs. The OTA needs an input
+  // voltage to carry the current, and part of the product current leaks through the
+  // multiplier's output conductance at that voltage, so only sum_share of it reaches C_I.
   task automatic advance;
-    real now_s, step_s, charge_share;
+    real now_s, step_s, charge_share, current_i, current_q;
     now_s = $realtime * 1e-9;
     step_s = now_s - last_s;
     if (step_s > 0.0) begin
@@ -304,19 +325,23 @@ module lufdex_model (
         out_i = 0.0;
         out_q = 0.0;
       end else begin
-        charge_share = step_s / (ci[length_held] * (1.0 + 1.0 / ota_gain[length_held]));
-        out_i = limit(out_i + (current_i + noise_i) * charge_share, swing[length_held]);
-        out_q = limit(out_q + (current_q + noise_q) * charge_share, swing[length_held]);
+        current_i = chop_sign * transfer(length_held, input_held, line_i) + fixed_i + noise_i;
+        current_q = chop_sign * transfer(length_held, input_held, line_q) + fixed_q + noise_q;
+        charge_share = step_s * sum_share[length_held] / (ci[length_held] * (1.0 + 1.0 / ota_gain[length_held]));
+        out_i = limit(out_i + current_i * charge_share, swing[length_held]);
+        out_q = limit(out_q + current_q * charge_share, swing[length_held]);
       end
     end
     last_s = now_s;
 
     length_held = (len16 === 1'b1) ? 1 : 0;
     resetting = (rst_int !== 1'b0);
-    current_i = product_current(length_held, inp - inn, sel_i, neg_i, chop)
-              + trim_current(length_held, trim_i) + offset_i[length_held];
-    current_q = product_current(length_held, inp - inn, sel_q, neg_q, chop)
-              + trim_current(length_held, trim_q) + offset_q[length_held];
+    input_held = inp - inn;
+    chop_sign = (chop === 1'b1) ? -1.0 : 1.0;
+    line_i = target_i;
+    line_q = target_q;
+    fixed_i = trim_current(length_held, trim_i) + offset_i[length_held];
+    fixed_q = trim_current(length_held, trim_q) + offset_q[length_held];
 
     outip = OUTPUT_CM_SHARE * vdd + out_i / 2;
     outin = OUTPUT_CM_SHARE * vdd - out_i / 2;
@@ -324,7 +349,7 @@ module lufdex_model (
     outqn = OUTPUT_CM_SHARE * vdd - out_q / 2;
   endtask
 
-  always @(inp, inn, sel_i, neg_i, sel_q, neg_q, chop, rst_int, len16, trim_i, trim_q)
+  always @(inp, inn, chop, rst_int, len16, trim_i, trim_q, target_i, target_q)
     if (ready) advance();
 
   // NOISE
@@ -332,13 +357,15 @@ module lufdex_model (
   initial begin
     real scale;
     wait (ready);
+    target_i = line_difference(len16 === 1'b1, sel_i, neg_i, chop);
+    target_q = line_difference(len16 === 1'b1, sel_q, neg_q, chop);
     advance();
     forever begin
       #(NOISE_STEP_NS);
       advance();
       scale = 1.0 / $sqrt(2.0 * NOISE_STEP_NS * 1e-9) * 1e-6;
-      noise_i = noise_density(length_held, sel_i) * scale * $dist_normal(seed, 0, 1000000);
-      noise_q = noise_density(length_held, sel_q) * scale * $dist_normal(seed, 0, 1000000);
+      noise_i = noise_density(length_held, line_i) * scale * $dist_normal(seed, 0, 1000000);
+      noise_q = noise_density(length_held, line_q) * scale * $dist_normal(seed, 0, 1000000);
     end
   end
 
