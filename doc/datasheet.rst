@@ -233,6 +233,13 @@ The 16-point frame at the other two corners gives 35.7 dB at slow_cold and 40.4 
 fast_hot (``make frame16-corners``, ``doc/sweep_frame16.rst``, commit d0a828d's circuit, drawn
 cell extracted, other blocks schematic; signoff labels these channel runs "on the schematic").
 
+The real-number model agrees with the transistor channel within 0.11 dB of RMS bin magnitude
+over the first four symbols of the 8-point frame at tt (limit 0.5 dB), and its dynamic range
+at 8 points is 42.7 dB (stretch, at least 34 dB), from -39.3 dB against the test frame up to
+the rated 0.3 V input. Both come from ``signoff sim signoff/lufdex.toml model --corner tt``
+on this circuit: the first compares the model with the transistors, drawn cell extracted, and
+the second is the model alone, with its noise estimated from .noise.
+
 The trimmed offset is the worse of two shorted symbols read at the corner with the code
 trimmed at 27 C and 1.2 V: symbol 0, the first after the reset cycles, and symbol 2, after a
 symbol that carries a 50 mV bin-1 cosine for the gain. Their difference is the settling
@@ -270,8 +277,8 @@ Not met yet
 -----------
 
 ``signoff/pending`` lists what is not met or not built. Every transistor row is met at every
-corner in the run above. The real-number model, the sequencer's bench, reset test and flow,
-and their faults are not built. The crossed corners are recorded on this circuit
+corner in the run above. The sequencer's bench, reset test and flow, and the logic fault are
+not built, and the planted circuit fault of the model has no entry in the configuration yet. The crossed corners are recorded on this circuit
 (``doc/crossings.rst``, benches before the clock buffer), and they failed at five crossings:
 the multiplier's headroom was 0.0499 V at ff, 85 C, 1.14 V, the bias headroom -0.027 V and no
 level-loop unity gain at ss with bcs passives, 85 C, 1.14 V, no level-loop unity gain at fs,

@@ -692,3 +692,104 @@ where its row is.
   given. ``offset`` at xtrtol 5 ran at tt first and at the extremes later. A run of
   ``offset`` at xtrtol 3 without the loose tolerances, and one of the 16-point frame with the
   loose tolerances alone, were stopped before they gave figures and are not in the table.
+
+Real-number model
+-----------------
+
+``model/lufdex_model.sv`` is the channel in real numbers around its own ``lufdex_seq``. Each
+coefficient line difference is V_c + (a/2) m minus V_c - (a/2) m, with m from the select and
+the sign from neg XOR chop. The product current is the multiplier's measured DC transfer at
+that line difference and length, interpolated in the input and between the levels, reversed
+in chopped half pieces, plus the trim DAC's (2 code - 31) I_u and a residual current. Each
+integrator adds the current as charge on C_I (1 + 1/A) and stops at its swing, and it is held
+at zero while rst_int is high. The integration is exact over every interval between input
+events, and the noise current is redrawn every 1 ns. Without ``+lufdex_params`` the model
+takes the design values.
+
+The bench ``model`` (``python3 -m lufdex.model``) makes its block runs at the corner, writes
+the parameter file, trims and runs the transistor channel on the first four symbols of the
+8-point frame, and runs the model on the same input, codes and clock. It then runs the model
+alone over the whole frame at input levels from -48 to +24 dB in 3 dB steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Deck
+     - Blocks and conditions
+     - Parameters
+   * - ``model_coeff``
+     - both ``lufdex_coeff`` lengths with quad gate loads, every select at both signs
+     - V_c, a, the four inner levels
+   * - ``model_mult``
+     - ``lufdex_mult`` (drawn cell extracted) on ``lufdex_bias``, DC sweep of the input at
+       every level, codes 15 and 16, chop on and off
+     - product tables, I_u
+   * - ``model_path``
+     - ``lufdex_coeff`` driving ``lufdex_mult`` through the bin-1 cosine sequence with chop
+       in mid-piece, 0.1 V input
+     - coefficient delay, residual current
+   * - ``model_chain``
+     - ``lufdex_mult`` at full scale into ``lufdex_integ``, +0.1 V then -0.1 V
+     - share of the product current that reaches C_I
+   * - ``model_integ``
+     - ``lufdex_integ`` at 100 kHz, and its OTA open-loop in DC
+     - C_I, OTA gain, swing (where the gain falls to 10)
+   * - ``model_noise``
+     - ``lufdex_mult`` with the input shorted, .noise at full-scale and zero coefficient
+     - product current noise at the bin frequency
+
+- **Static model was 0.77 dB high.** With the DC transfer, C_I and the OTA's DC gain alone, the
+  model read an RMS bin of 167.1 mV against 153.0 mV from the transistors (``signoff sim
+  signoff/lufdex.toml model --corner tt``, first version; model against the schematic with
+  the drawn cell extracted).
+- **Coefficient delay.** The line swap at every chop edge reaches the quad about 1 ns after
+  the swap at its drains, which already reverses the output, so each half piece loses about
+  2 ns of full product. The model delays the coefficient that the quad sees by a figure
+  fitted to the half-piece charges of ``model_path``: 0.93 ns at 8 points and 1.22 ns at
+  16 points (tt). It holds the lines' settling and the quad's own lag.
+- **Summing-node share.** The OTA needs an input voltage to carry the integrating current
+  (about 7 mV at 2.4 uA), and the multiplier's output conductance loses current at that
+  voltage. ``model_chain`` gives 0.971 of the product current on C_I at 8 points and 0.985
+  at 16 points (tt). A constant-current integrator run with its summing nodes held through
+  10 Mohm could not show this, because their common mode then drifted to 1.2 V.
+- **Residual current after the chop.** The multiplier in DC has none at nominal, but the
+  chop's switching leaves 4.2 nA at 8 points in ``model_path``, which is about what the
+  transistor channel's trim left (its shorted Q bin read -0.2 mV against -1.0 mV from the
+  model without it, in a hand run with a bin-0 sequence and 50 mV of DC input).
+- **Agreement.** With these, the model reads 155.0 mV against 153.0 mV, 0.11 dB (row
+  model_agreement, at most 0.5 dB). The four compared symbols happen to carry the same
+  bin-1 sign pair, so the figure is one symbol's gain four times over.
+- **Dynamic range.** The model's SNDR over the whole frame peaks at 40.9 dB at the frame's own
+  level and crosses 3 dB at -39.3 dB. Above the frame it falls to about 13.6 dB and stays
+  there up to +24 dB, because clipped BPSK bins keep their sign. The curve therefore never
+  crosses 3 dB at its high end, and the range ends at the largest input the channel is rated
+  for, 0.3 V differential peak, which is +3.4 dB against the frame's 0.203 V peak. That gives
+  dr_db = 42.7 dB (stretch row, at least 34 dB). It is an estimate from .noise, because the
+  model's noise is a seeded random sequence sized from the multiplier's .noise density, and
+  the OTA's noise is left out. The low end is set by the trimmed offset more than by noise.
+
+.. image:: model_sndr_level.png
+
+SNDR against input level of the model over the 16-symbol frame, with the transistor channel's
+and the model's SNDR over the first four symbols (model bench at tt, commit 9c9df7f: model
+with parameters from block runs on the schematic with the drawn cell extracted; transistor
+point from the same circuit). Drawn by ``make model-plot`` from the run's folder.
+
+Planted fault of the model
+--------------------------
+
+- **Bias shared by both multipliers.** Our first candidate wired the Q multiplier's bias to
+  ``ib_mi``, so that each multiplier ran on half its current. It did not move the figure: the
+  transistor channel read an RMS bin of 155.1 mV against 153.0 mV before, and bin_delta_db
+  fell to 0.007 dB, while the SNDR over the four symbols fell from 43.7 to 31.6 dB (model
+  bench at tt in a patched copy, drawn cell extracted). The degenerated transconductor keeps
+  its gain at half current because the quad steers more, as at 16 points.
+- **I multiplier on the Q lines.** ``tests/faults/mult_i_on_q_lines.patch`` wires the I
+  multiplier's coefficient pins to cq_p and cq_n in ``lufdex_core``, which no block run
+  includes. The I integrator then carries the Q bin, the transistor channel reads an RMS bin
+  of 184.1 mV against the model's 155.0 mV, and bin_delta_db is 1.49 dB against 0.11 dB
+  without the patch, so model_agreement fails (model bench at tt in a patched copy, drawn
+  cell extracted). The SNDR over the four symbols stays at 48.2 dB, because they carry one
+  sign pair and the fitted complex gain takes up the swap. Its ``[[fault]]`` entry is not in
+  the configuration yet.

@@ -400,13 +400,14 @@ def run_model(vvp: Path, folder: Path, name: str, stimulus: Path, parameters: Pa
     log_text = log_path.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"FATAL|ERROR", log_text):
         raise ModelError(f"{name}: model run failed ({result.returncode}), see {log_path}")
-    _, rows = read_table_plain(bins_path, 3)
+    rows = read_rows(bins_path, 3)
     if len(rows) != run.symbols:
         raise ModelError(f"{name}: {len(rows)} reads, {run.symbols} expected")
     return rows[:, 1] + 1j * rows[:, 2]
 
 
-def read_table_plain(path: Path, columns: int) -> tuple:
+def read_rows(path: Path, columns: int) -> np.ndarray:
+    """Rows of a headerless table of numbers."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: not written")
@@ -417,7 +418,7 @@ def read_table_plain(path: Path, columns: int) -> tuple:
         raise ModelError(f"{path}: unreadable row") from None
     if rows.ndim != 2 or rows.shape[1] != columns or not np.all(np.isfinite(rows)):
         raise ModelError(f"{path}: expected {columns} finite columns")
-    return None, rows
+    return rows
 
 
 # FIGURES
@@ -603,6 +604,9 @@ def _bench(header: str, netlist: Path, folder: Path) -> int:
         table.write("source,symbols,level_db,sndr_db\n")
         table.write(f"transistors,{SYMBOLS},0,{transistor_sndr:.4f}\n")
         table.write(f"model,{SYMBOLS},0,{model_short_sndr:.4f}\n")
+    with open(folder / "model_dynamic_range.csv", "w") as table:
+        table.write("low_db,high_db,limit_db\n")
+        table.write(f"{low:.4f},{high:.4f},{limit_db:.4f}\n")
     print("note: dr_db is an estimate, because the model's noise is a seeded random sequence sized "
           "from .noise of the multiplier", flush=True)
     _figure("model_sndr_db", float(np.interp(0.0, LEVELS_DB, curve)))

@@ -33,7 +33,7 @@ PRODUCT_START_V = -0.6
 PRODUCT_STEP_V = 0.025
 PRODUCT_POINTS = 49
 
-# OTA sweep, fine enough for a gain of several thousand.
+# OTA sweep, wide enough for its gain to fall to 10 and fine enough at the balance point.
 OTA_SWEEP_V = 0.03
 OTA_STEP_V = 50e-6
 CI_FREQUENCY_HZ = 1e5

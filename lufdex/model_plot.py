@@ -33,6 +33,7 @@ def main(argv=None) -> int:
         curve = read_rows(Path(args.run_folder) / "model_sndr_level.csv", ("level_db", "sndr_db"))
         points = read_rows(Path(args.run_folder) / "model_sndr_points.csv",
                            ("source", "symbols", "level_db", "sndr_db"))
+        ends = read_rows(Path(args.run_folder) / "model_dynamic_range.csv", ("low_db", "high_db", "limit_db"))[0]
         levels = [float(row["level_db"]) for row in curve]
         sndr = [float(row["sndr_db"]) for row in curve]
     except (ValueError, KeyError) as error:
@@ -46,9 +47,15 @@ def main(argv=None) -> int:
         axes.plot(float(row["level_db"]), float(row["sndr_db"]), markers.get(row["source"], "o"),
                   markersize=8, label=f"{row['source']}, first {row['symbols']} symbols")
     axes.axhline(REQUIRED_SNDR_DB, color="grey", linewidth=0.6)
+    axes.axvline(float(ends["limit_db"]), color="grey", linewidth=0.6, linestyle="--")
+    low, high = float(ends["low_db"]), float(ends["high_db"])
+    axes.annotate("", (low, REQUIRED_SNDR_DB), (high, REQUIRED_SNDR_DB),
+                  arrowprops={"arrowstyle": "<->", "color": "tab:red"})
+    axes.text((low + high) / 2, REQUIRED_SNDR_DB + 1.5, f"{high - low:.1f} dB", ha="center", fontsize=7,
+              color="tab:red")
     axes.set_xlabel("input level against the test frame (dB)")
     axes.set_ylabel("bin SNDR (dB)")
-    axes.set_title(f"SNDR against input level, 8 points ({args.label})", fontsize=8)
+    axes.set_title(f"SNDR against input level, 8 points\n{args.label}", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(linewidth=0.3)
     figure.tight_layout()

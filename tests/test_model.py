@@ -279,9 +279,10 @@ def test_model_stops_on_a_bad_parameter_file(tmp_path):
 # PLOT
 
 def test_model_plot_draws_from_a_run_folder(tmp_path):
-    (tmp_path / "model_sndr_level.csv").write_text("level_db,sndr_db\n-3,30\n0,33\n3,31\n")
+    (tmp_path / "model_sndr_level.csv").write_text("level_db,sndr_db\n-45,0\n-39,3\n0,33\n6,20\n")
     (tmp_path / "model_sndr_points.csv").write_text(
         "source,symbols,level_db,sndr_db\ntransistors,4,0,35\nmodel,4,0,34\n")
+    (tmp_path / "model_dynamic_range.csv").write_text("low_db,high_db,limit_db\n-39,3.4,3.4\n")
     output = tmp_path / "plot.png"
     assert model_plot.main([str(tmp_path), "test", "--out", str(output)]) == 0
     assert output.stat().st_size > 1000

@@ -25,7 +25,10 @@ All figures come from the whole sign-off run of commit 264c088 made by `.ci/run`
 clone with an empty HOME (`doc/bench_times.rst` records its run times, and `doc/datasheet.rst`
 has more figures). The channel rows simulate the drawn multiplier cell from its extracted
 layout and the other blocks as schematics with estimated wire loads; the drawn cell's own row
-comes from Magic's extraction of the cell. The real-number model is not built.
+comes from Magic's extraction of the cell. The two model rows come from a later run of the
+model bench alone (`signoff sim signoff/lufdex.toml model --corner tt`), which compares the
+real-number model, with its parameters from block runs, with the transistor channel on the
+same circuit.
 
 | Row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +50,8 @@ comes from Magic's extraction of the cell. The real-number model is not built.
 | power_16 | Power, 16 points (power) | 0.368 mW |  |  | ≤ 1.32 mW | met |
 | power_ratio | Power ratio, 16 over 8 points (power) | 0.565 |  |  | ≤ 0.60 | met |
 | mult_late_charge | Drawn multiplier: charge missing when the window opens (mult_settle, extracted) | 0.131 % | 0.165 % | 0.096 % | ≤ 1 % | met |
-| model_agreement | Model against transistors | | | | ≤ 0.5 dB | not built, pending |
+| model_agreement | RMS bin magnitude, model against transistors, first 4 symbols (model) | 0.11 dB |  |  | ≤ 0.5 dB | met |
+| dynamic_range_model | Width of the model's SNDR curve at 3 dB, up to the rated 0.3 V input, noise estimated from .noise (model) | 42.7 dB |  |  | ≥ 34 dB, stretch | met |
 | sequencer_bench, sequencer_reset, flow_* | Sequencer bench, reset test, flow | | | | | not built, pending |
 
 `signoff run signoff/lufdex.toml` ends in SIGNOFF OPEN: every failure is listed in
@@ -73,6 +77,12 @@ corner:
 
     make check
 
+Run the model bench at the typical corner (about 14 core-minutes, 13 minutes on the clock with two
+cores) and draw `doc/model_sndr_level.png` from its folder:
+
+    make model
+    make model-plot MODEL_LABEL="model bench at tt, commit ..."
+
 `make all` builds the sequencer for ngspice, its gate-level netlist and the layout of the
 drawn multiplier cell (`make layout`, which needs Magic and the klayout module of
 `PYTHON_EXE`), `make cases` writes the test frames into `tests/cases/` again and
@@ -91,8 +101,9 @@ in a clean tree.
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, and `lufdex_core`, which wires them |
 | `rtl/lufdex_seq.sv` | the sequencer |
+| `model/` | the channel's real-number model (`lufdex_model.sv`) and the bench that plays a recorded input into it |
 | `benches/` | ngspice decks of the block and channel benches |
-| `lufdex/` | frame generator, reference integration, SNDR, trim, the channel benches and the block benches' log check (`lufdex/runlog.py`) |
+| `lufdex/` | frame generator, reference integration, SNDR, trim, the channel benches, the model bench and its block runs (`lufdex/model.py`, `lufdex/model_decks.py`) and the block benches' log check (`lufdex/runlog.py`) |
 | `tests/` | tests of the measurement code, and the generated test frames in `tests/cases/` |
 | `layout/lufdex_mult_cell.tcl` | the Magic script that draws the multiplier cell, the layout's only source |
 | `tools/gates_to_spice.py` | writes the sequencer's Yosys netlist as kit cells at transistor level |
