@@ -772,7 +772,7 @@ alone over the whole frame at input levels from -48 to +24 dB in 3 dB steps.
 .. image:: model_sndr_level.png
 
 SNDR against input level of the model over the 16-symbol frame, with the transistor channel's
-and the model's SNDR over the first four symbols (model bench at tt, commit 9c9df7f: model
+and the model's SNDR over the first four symbols (model bench at tt, commit a2a9f5e: model
 with parameters from block runs on the schematic with the drawn cell extracted; transistor
 point from the same circuit). Drawn by ``make model-plot`` from the run's folder.
 
