@@ -872,5 +872,5 @@ Planted fault of the model
   of 184.1 mV against the model's 155.0 mV, and bin_delta_db is 1.49 dB against 0.11 dB
   without the patch, so model_agreement fails (model bench at tt in a patched copy, drawn
   cell extracted). The SNDR over the four symbols stays at 48.2 dB, because they carry one
-  sign pair and the fitted complex gain takes up the swap. Its ``[[fault]]`` entry is not in
-  the configuration yet.
+  sign pair and the fitted complex gain takes up the swap. It is the configuration's
+  ``[[fault]]`` on model_agreement.
