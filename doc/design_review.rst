@@ -357,3 +357,63 @@ well as at the circuit.
      - README says that the untrimmed offset is read at 27 C and 1.2 V and referred through
        the corner's gain, and the datasheet names the crossings that failed.
      - README.md; ``doc/datasheet.rst``.
+
+Review of the model, the logic and the flow
+-------------------------------------------
+
+The model, the sequencer's bench and reset test and the flow were checked as they were built,
+each against the transistor channel or the flow's own reports, and planted faults were tried
+on copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The first model read 0.77 dB above the transistors (RMS bin 167.1 mV against
+       153.0 mV at tt). It missed the coefficient's lag behind the chop swap at the quad's
+       drains and the share of the product current that the summing node loses.
+     - high
+     - Two more block runs give the model the coefficient delay (0.93 ns) and the share
+       (0.971) at the corner. The model now reads 0.11 dB above the transistors.
+     - ``model`` (row model_agreement).
+   * - X2
+     - The first planted circuit fault, both multipliers on one bias output, moved the
+       model's figure by 0.007 dB, because the degenerated transconductor keeps its gain at
+       half current.
+     - medium
+     - The planted fault wires the I multiplier to the Q coefficient lines, which no block
+       run includes (1.49 dB).
+     - ``[[fault]]`` on model_agreement.
+   * - X3
+     - The reset test sees a register without reset only when its unknown value reaches an
+       output. ``phase`` without reset gave no unknown output.
+     - low
+     - None needed. The first edge after reset reloads ``phase`` before any output reads it,
+       and it has its reset.
+     - ``logic`` (row sequencer_reset); ``tests/test_logic.py`` with the chop register
+       without reset.
+   * - X4
+     - The model's SNDR against input level never falls back to 3 dB above the frame's
+       level, because clipped BPSK bins keep their sign, so the curve has no upper crossing.
+     - medium
+     - The dynamic range ends at the rated 0.3 V differential peak.
+     - ``model`` (stretch row dynamic_range_model); ``doc/design_notes.rst``, real-number
+       model.
+   * - X5
+     - The four symbols that the model and the transistors share carry one bin-1 sign pair,
+       so model_agreement rests on one symbol's gain.
+     - low
+     - None yet. Each further symbol costs about 50 core-seconds of channel run in CI.
+     - ``model``.
+   * - X6
+     - The supply split's ammeters stopped the power deck at the clock buffer's inner node
+       under its first solver options, at both lengths.
+     - low
+     - cshunt 1 aF comes first in the power deck's ladder (power moved by under 0.003 %).
+     - ``power``.
