@@ -87,13 +87,81 @@ its time in each chop state.
      - 1.6 us
      - 2 us
 
+Modes
+-----
+
+len16 selects the length. At 16 points the piece clock is 10 MHz, every bias current is
+halved, the multiplier's degeneration and C_I are doubled, and the trim unit is halved, so a
+full-scale bin keeps its size. The values below come from the block runs of the model bench
+at tt in the sign-off run named under Figures (drawn cell extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 8 points
+     - 16 points
+   * - Piece clock
+     - 20 MHz
+     - 10 MHz
+   * - G_fs, differential current per input volt at full-scale coefficient
+     - 24.18 uA/V
+     - 12.24 uA/V
+   * - C_I per side
+     - 2.008 pF
+     - 4.015 pF
+   * - Trim unit I_u
+     - 6.55 nA
+     - 3.26 nA
+   * - OTA DC gain
+     - 56.3 dB
+     - 58.1 dB
+   * - Supply power at tt
+     - 0.651 mW
+     - 0.368 mW
+
+Power
+-----
+
+Supply power is averaged over one running symbol at tt, with the sequencer at gate level
+(``power``, in the sign-off run named under Figures). Each block draws through an ammeter of
+its own, and the sequencer's share is what remains of the supply. The clock buffer that
+drives clk is on a supply of its own and is not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - 8 points
+     - 16 points
+   * - lufdex_bias (reference, mirrors, trim reference, common-mode dividers)
+     - 0.094 mW
+     - 0.062 mW
+   * - lufdex_coeff (string, muxes, followers, level loop)
+     - 0.097 mW
+     - 0.058 mW
+   * - 2 x lufdex_mult
+     - 0.133 mW
+     - 0.070 mW
+   * - 2 x lufdex_integ
+     - 0.308 mW
+     - 0.169 mW
+   * - lufdex_seq, gate level
+     - 0.018 mW
+     - 0.009 mW
+   * - Total
+     - 0.651 mW
+     - 0.368 mW
+
 Production trim
 ---------------
 
 With the input shorted, at 27 C and 1.2 V, the channel runs the normal coefficient sequence.
 The absolute bin of I and of Q is read at the valid instant with codes 8 and 23, whose DAC
 currents are exactly opposite, and the code that brings each through zero is interpolated.
-Each length is trimmed on its own, and its code is loaded with len16.
+Each length is trimmed on its own, and its code is loaded with len16. The nominal channel
+trims to codes 15 and 15 in every frame run of the sign-off run (8 points at the three
+corners, 16 points at tt).
 
 The trim unit is taken from a reference in lufdex_bias that drives a supply fraction (vdd/9)
 across an rppd, not from the constant-gm bias. The offset that the trim cancels is mostly the
@@ -107,7 +175,7 @@ density, and was not run again at these conditions).
 Figures
 -------
 
-Every figure below comes from the whole sign-off run of commit 264c088 made by ``.ci/run`` in a
+Every figure below comes from the whole sign-off run of commit eea3202 made by ``.ci/run`` in a
 clean clone with an empty HOME, whose run times are in ``doc/bench_times.rst``. The channel
 rows simulate the drawn multiplier cell from its extracted layout (signoff's extraction, with
 the fingers of each device merged, ``make merged``) and the other blocks as schematics with
@@ -124,9 +192,9 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - fast_hot
      - Limit
    * - Bin SNDR, 8 points, after trim (frame8)
-     - 43.9 dB
-     - 38.4 dB
-     - 41.8 dB
+     - 43.8 dB
+     - 38.5 dB
+     - 42.1 dB
      - at least 25 dB
    * - Bin SNDR, 16 points, after trim (frame16)
      - 37.0 dB
@@ -228,17 +296,55 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - 0.165 %
      - 0.096 %
      - at most 1 %
+   * - RMS bin magnitude, model against transistors, first 4 symbols of the 8-point frame (model)
+     - 0.11 dB
+     - 
+     - 
+     - at most 0.5 dB
+   * - Dynamic range of the model, 8 points, noise estimated from .noise (model)
+     - 42.7 dB
+     - 
+     - 
+     - at least 34 dB (stretch)
+   * - Sequencer bench failures (logic, Icarus)
+     - 0
+     - 
+     - 
+     - 0
+   * - Outputs unknown after reset (logic, Icarus)
+     - 0
+     - 
+     - 
+     - 0
+   * - Route violations of lufdex_seq (flow)
+     - 0
+     - 
+     - 
+     - 0
+   * - Worst setup slack over the flow's slow and fast corners, 5 % derate (flow)
+     - 13.93 ns
+     - 
+     - 
+     - at least 0
+   * - Worst hold slack over the flow's slow and fast corners, 5 % derate (flow)
+     - 0.090 ns
+     - 
+     - 
+     - at least 0
 
 The 16-point frame at the other two corners gives 35.7 dB at slow_cold and 40.4 dB at
 fast_hot (``make frame16-corners``, ``doc/sweep_frame16.rst``, commit d0a828d's circuit, drawn
 cell extracted, other blocks schematic; signoff labels these channel runs "on the schematic").
 
 The real-number model agrees with the transistor channel within 0.11 dB of RMS bin magnitude
-over the first four symbols of the 8-point frame at tt (limit 0.5 dB), and its dynamic range
-at 8 points is 42.7 dB (stretch, at least 34 dB), from -39.3 dB against the test frame up to
-the rated 0.3 V input. Both come from ``signoff sim signoff/lufdex.toml model --corner tt``
-on this circuit: the first compares the model with the transistors, drawn cell extracted, and
-the second is the model alone, with its noise estimated from .noise.
+over the first four symbols of the 8-point frame at tt (152.97 mV from the transistors, drawn
+cell extracted, against 154.99 mV from the model). Its dynamic range at 8 points is 42.7 dB,
+from -39.3 dB against the test frame up to the rated 0.3 V input. That figure is the model
+alone, and it is an estimate, because the model's noise is a seeded random sequence sized from
+the multiplier's .noise. Above the frame's level the model's SNDR levels off near 13.6 dB,
+because clipped BPSK bins keep their sign, so the curve has no upper 3 dB crossing and the range
+ends at the rated input. The model takes its parameters from block runs at the corner in the
+same bench (``doc/design_notes.rst``, real-number model).
 
 The trimmed offset is the worse of two shorted symbols read at the corner with the code
 trimmed at 27 C and 1.2 V: symbol 0, the first after the reset cycles, and symbol 2, after a
@@ -259,6 +365,17 @@ ramp to end inside the band of a forced-start run. From the dead state (vbn at 0
 vdd, supply up) the reference reaches its band in 0.1 to 0.2 us. Without the start-up injector
 it stays dead at slow_cold (``make no-injector``).
 
+Sequencer
+---------
+
+``lufdex_seq`` is 137 kit cells after the kit's stock OpenROAD flow (2208 um2 of cells on a
+110 um square die, 22 flip-flops), routed with no violation. Its worst setup slack is
+13.93 ns, on the chop register, which launches on the falling edge and is timed against half a
+period, and its worst hold slack is 0.090 ns, both over the flow's slow and fast corners with a
+5 % derate and a 50 ns clock (``flow``, sign-off run above). The self-checking bench runs the
+model through every bin of both lengths, and the reset test finds no output unknown after reset
+at either length (``logic``, Icarus).
+
 Drawn multiplier
 ----------------
 
@@ -276,9 +393,9 @@ The drawn cell, from the GDS built by ``make layout`` (picture by ``make layout-
 Not met yet
 -----------
 
-``signoff/pending`` lists what is not met or not built. Every transistor row is met at every
-corner in the run above. The sequencer's bench, reset test and flow, and the logic fault are
-not built, and the planted circuit fault of the model has no entry in the configuration yet. The crossed corners are recorded on this circuit
+``signoff/pending`` lists what is not met or not built. Every row of the configuration is
+met in the run above, at every corner where it is judged, and the four planted faults are
+caught. The crossed corners are recorded on this circuit
 (``doc/crossings.rst``, benches before the clock buffer), and they failed at five crossings:
 the multiplier's headroom was 0.0499 V at ff, 85 C, 1.14 V, the bias headroom -0.027 V and no
 level-loop unity gain at ss with bcs passives, 85 C, 1.14 V, no level-loop unity gain at fs,
@@ -297,4 +414,35 @@ schematic).
 .. image:: frame8_bins.png
 
 The 16 bins of that run against the reference times the fitted complex gain (frame8, tt,
-same run). Both plots are generated by ``python3 -m lufdex.plots`` from the run folder.
+same run).
+
+.. image:: frame16_bins.png
+
+The 16 bins of the 16-point frame at tt against the reference times the fitted complex gain
+(frame16, same run).
+
+.. image:: model_sndr_level.png
+
+SNDR of the model against input level over the 16-symbol 8-point frame, with the SNDR of the
+transistor channel and of the model over the first four symbols (model, same run: model with
+parameters from block runs, transistors with the drawn cell extracted). Drawn by
+``make model-plot``.
+
+.. image:: offset_trim.png
+
+Input-referred offset of every sample before and after trim at each corner (offset, same run).
+The untrimmed figure is read at 27 C and 1.2 V at the corner's process and referred through
+the corner's gain.
+
+.. image:: loop_gains.png
+
+Loop gain and phase of the OTA, both common-mode loops and the coefficient level loop at both
+lengths, at tt (stability, same run).
+
+.. image:: startup.png
+
+Reference branch current after supply ramps of 1 us and 100 us and from the dead state at tt
+(startup, same run, schematic).
+
+The other plots are drawn by ``make plots`` (``python3 -m lufdex.plots``) from the sign-off
+run's folder.

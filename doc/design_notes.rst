@@ -853,9 +853,10 @@ alone over the whole frame at input levels from -48 to +24 dB in 3 dB steps.
 .. image:: model_sndr_level.png
 
 SNDR against input level of the model over the 16-symbol frame, with the transistor channel's
-and the model's SNDR over the first four symbols (model bench at tt, commit a2a9f5e: model
-with parameters from block runs on the schematic with the drawn cell extracted; transistor
-point from the same circuit). Drawn by ``make model-plot`` from the run's folder.
+and the model's SNDR over the first four symbols (model bench in the clean-clone sign-off run
+of commit eea3202, with the same figures as the bench's own run at commit a2a9f5e: model with
+parameters from block runs on the schematic with the drawn cell extracted; transistor point
+from the same circuit). Drawn by ``make model-plot`` from the run's folder.
 
 Planted fault of the model
 --------------------------

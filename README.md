@@ -21,18 +21,17 @@ bias current halves.
 
 ## Results
 
-All figures come from the whole sign-off run of commit 264c088 made by `.ci/run` in a clean
+All figures come from the whole sign-off run of commit eea3202 made by `.ci/run` in a clean
 clone with an empty HOME (`doc/bench_times.rst` records its run times, and `doc/datasheet.rst`
 has more figures). The channel rows simulate the drawn multiplier cell from its extracted
 layout and the other blocks as schematics with estimated wire loads; the drawn cell's own row
-comes from Magic's extraction of the cell. The two model rows come from a later run of the
-model bench alone (`signoff sim signoff/lufdex.toml model --corner tt`), which compares the
-real-number model, with its parameters from block runs, with the transistor channel on the
-same circuit.
+comes from Magic's extraction of the cell. The model rows compare the real-number model, with
+its parameters from block runs at the corner, with the transistor channel, and the dynamic
+range is the model's alone, with its noise estimated from .noise.
 
 | Row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 43.9 dB | 38.4 dB | 41.8 dB | ≥ 25 dB | met |
+| bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 43.8 dB | 38.5 dB | 42.1 dB | ≥ 25 dB | met |
 | bin_sndr_16 | Bin SNDR, 16 points (frame16) | 37.0 dB |  |  | ≥ 24 dB, stretch | met |
 | offset_trimmed | Offset after trim, worst of 8 (offset) | 0.42 mV | 0.47 mV | 0.61 mV | ≤ 1.0 mV | met |
 | offset_trimmed_bin2 | Offset at bin 2 with the bin-1 code, worst of 8 (offset) | 0.38 mV | 0.45 mV | 0.64 mV | ≤ 1.0 mV | met |
@@ -50,25 +49,32 @@ same circuit.
 | power_16 | Power, 16 points (power) | 0.368 mW |  |  | ≤ 1.32 mW | met |
 | power_ratio | Power ratio, 16 over 8 points (power) | 0.565 |  |  | ≤ 0.60 | met |
 | mult_late_charge | Drawn multiplier: charge missing when the window opens (mult_settle, extracted) | 0.131 % | 0.165 % | 0.096 % | ≤ 1 % | met |
-| model_agreement | RMS bin magnitude, model against transistors, first 4 symbols (model) | 0.11 dB |  |  | ≤ 0.5 dB | met |
+| model_agreement | RMS bin magnitude, model against transistors, first 4 symbols of the 8-point frame (model) | 0.11 dB |  |  | ≤ 0.5 dB | met |
 | dynamic_range_model | Width of the model's SNDR curve at 3 dB, up to the rated 0.3 V input, noise estimated from .noise (model) | 42.7 dB |  |  | ≥ 34 dB, stretch | met |
-| sequencer_bench, sequencer_reset, flow_* | Sequencer bench, reset test, flow | | | | | not built, pending |
+| sequencer_bench | Failures of the self-checking bench around the model (logic) | 0 |  |  | 0 | met |
+| sequencer_reset | Outputs unknown after reset, both lengths (logic) | 0 |  |  | 0 | met |
+| flow_route | Route violations of lufdex_seq in the stock OpenROAD flow (flow) | 0 |  |  | 0 | met |
+| flow_setup, flow_hold | Worst setup and hold slack over the flow's slow and fast corners, 5 % derate (flow) | 13.93 ns, 0.090 ns |  |  | ≥ 0 | met |
 
-`signoff run signoff/lufdex.toml` ends in SIGNOFF OPEN: every failure is listed in
-`signoff/pending` with its reason. `signoff run signoff/lufdex_mult.toml`, the drawn
-multiplier cell (`layout/lufdex_mult_cell.tcl`, picture in `doc/lufdex_mult_layout.png`),
-ends in SIGNOFF PASS: zero DRC errors, an LVS match, its row met at every corner and its
-planted layout fault (XQ4's drain strapped to qb) caught by LVS.
+`signoff run signoff/lufdex.toml` ends in SIGNOFF PASS: every row is met and its three planted
+faults (the start-up injector on the wrong node, the Q phase a quarter turn back and the I
+multiplier on the Q coefficient lines) are caught. `signoff run signoff/lufdex_mult.toml`, the
+drawn multiplier cell (`layout/lufdex_mult_cell.tcl`, picture in `doc/lufdex_mult_layout.png`),
+ends in SIGNOFF PASS: zero DRC errors, an LVS match, its row met at every corner and its planted
+layout fault (XQ4's drain strapped to qb) caught by LVS. Work that has no row in the
+configuration yet stays open in `signoff/pending` with its reason: the crossed corners, the
+recorded sweeps, the CI time (85 minutes and 409 core-minutes against the 200 of the budget),
+the trim DAC's linearity, the input range and the start-up bench's loads.
 
 ## Use
 
 The project needs the `signoff` command, ngspice with its XSPICE code models and the Icarus
-shim, Icarus Verilog, Yosys, Magic, the klayout Python module and the IHP SG13G2 kit under
-`PDK_ROOT`. `signoff` is the
+shim, Icarus Verilog, Yosys, Magic, the klayout Python module, the OpenROAD flow under
+`FLOW_HOME` and the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the
 project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN`
 means that every failure is on the list in `signoff/pending`.
 
-Run the main job, the 8-point frame at the typical corner (about 30 minutes of one core):
+Run the main job, the 8-point frame at the typical corner (about 22 minutes of one core):
 
     make frame8
 
@@ -82,6 +88,11 @@ cores) and draw `doc/model_sndr_level.png` from its folder:
 
     make model
     make model-plot MODEL_LABEL="model bench at tt, commit ..."
+
+`make logic` runs the sequencer's self-checking bench and reset test in Icarus, and
+`make flow` takes the sequencer through the kit's stock OpenROAD flow (`$FLOW_HOME`) at its
+slow and fast corners, in about 2.4 core-minutes. `make plots RUN=... LABEL=...` draws the
+datasheet's plots from a whole sign-off run's folder.
 
 `make all` builds the sequencer for ngspice, its gate-level netlist and the layout of the
 drawn multiplier cell (`make layout`, which needs Magic and the klayout module of
@@ -101,9 +112,11 @@ in a clean tree.
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, and `lufdex_core`, which wires them |
 | `rtl/lufdex_seq.sv` | the sequencer |
+| `flow/`, `lufdex/flow.py` | the sequencer's OpenROAD flow settings, constraints and the script that runs it and reads its reports (bench `flow`) |
+| `tests/logic/`, `lufdex/logic.py` | the sequencer's self-checking bench around the model and its reset test (bench `logic`) |
 | `model/` | the channel's real-number model (`lufdex_model.sv`) and the bench that plays a recorded input into it |
 | `benches/` | ngspice decks of the block and channel benches |
-| `lufdex/` | frame generator, reference integration, SNDR, trim, the channel benches, the model bench and its block runs (`lufdex/model.py`, `lufdex/model_decks.py`) and the block benches' log check (`lufdex/runlog.py`) |
+| `lufdex/` | frame generator, reference integration, SNDR, trim, the channel benches, the model bench and its block runs (`lufdex/model.py`, `lufdex/model_decks.py`), the datasheet's plots (`lufdex/plots.py`, `lufdex/model_plot.py`) and the block benches' log check (`lufdex/runlog.py`) |
 | `tests/` | tests of the measurement code, and the generated test frames in `tests/cases/` |
 | `layout/lufdex_mult_cell.tcl` | the Magic script that draws the multiplier cell, the layout's only source |
 | `tools/gates_to_spice.py` | writes the sequencer's Yosys netlist as kit cells at transistor level |
