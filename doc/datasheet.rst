@@ -124,7 +124,8 @@ Power
 -----
 
 Supply power is averaged over one running symbol at tt, with the sequencer at gate level
-(``power``, in the sign-off run named under Figures). Each block draws through an ammeter of
+(``power``, in the sign-off run named under Figures: drawn cell extracted, other blocks and the
+sequencer's kit cells schematic). Each block draws through an ammeter of
 its own, and the sequencer's share is what remains of the supply. The clock buffer that
 drives clk is on a supply of its own and is not counted.
 
@@ -372,9 +373,10 @@ Sequencer
 110 um square die, 22 flip-flops), routed with no violation. Its worst setup slack is
 13.93 ns, on the chop register, which launches on the falling edge and is timed against half a
 period, and its worst hold slack is 0.090 ns, both over the flow's slow and fast corners with a
-5 % derate and a 50 ns clock (``flow``, sign-off run above). The self-checking bench runs the
-model through every bin of both lengths, and the reset test finds no output unknown after reset
-at either length (``logic``, Icarus).
+5 % derate and a 50 ns clock (``flow``, sign-off run above, from the flow's own reports on the
+routed layout). The self-checking bench runs the model, at its nominal values, through every
+bin of both lengths, and the reset test finds no output of the RTL unknown after reset at
+either length (``logic``, Icarus, same run).
 
 Drawn multiplier
 ----------------
@@ -419,7 +421,7 @@ same run).
 .. image:: frame16_bins.png
 
 The 16 bins of the 16-point frame at tt against the reference times the fitted complex gain
-(frame16, same run).
+(frame16, same run: drawn cell extracted, other blocks schematic).
 
 .. image:: model_sndr_level.png
 
@@ -430,19 +432,20 @@ parameters from block runs, transistors with the drawn cell extracted). Drawn by
 
 .. image:: offset_trim.png
 
-Input-referred offset of every sample before and after trim at each corner (offset, same run).
+Input-referred offset of every sample before and after trim at each corner (offset, same run:
+drawn cell extracted, other blocks schematic).
 The untrimmed figure is read at 27 C and 1.2 V at the corner's process and referred through
 the corner's gain.
 
 .. image:: loop_gains.png
 
 Loop gain and phase of the OTA, both common-mode loops and the coefficient level loop at both
-lengths, at tt (stability, same run).
+lengths, at tt (stability, same run: drawn cell extracted, other blocks schematic).
 
 .. image:: startup.png
 
 Reference branch current after supply ramps of 1 us and 100 us and from the dead state at tt
-(startup, same run, schematic).
+(startup, same run, schematic of lufdex_bias).
 
 The other plots are drawn by ``make plots`` (``python3 -m lufdex.plots``) from the sign-off
 run's folder.

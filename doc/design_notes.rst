@@ -758,21 +758,26 @@ Sequencer bench and flow
   cos and -sin of 2 pi n k / N, the chop and its sign, reset and valid timing, a reset in
   mid-symbol and the model's bins against a DFT computed in the bench. The bins must agree
   within 0.25 mV plus 0.1 %, under a quarter of one trim unit's share of a bin, and the
-  largest difference seen was 0.0102 mV. Mutants tried by hand on copies (the phase
+  largest difference seen was 0.0102 mV (``python3 -m lufdex.logic``, model at its nominal
+  values, the same runs as below). Mutants tried by hand on copies (the phase
   restarting one piece late, valid in symbol 0, chop on the rising edge, C_I 1 % high in the
   model) were all caught. The planted fault takes the Q phase a quarter turn back, so the Q
-  line carries +sin (1918 failures).
+  line carries +sin (1918 failures). These counts come from ``python3 -m lufdex.logic`` on
+  patched copies of the RTL and the model, made while the bench was built (commit 21533af).
 - **Reset test.** It counts outputs that are X or Z after reset, so it sees a register
   without reset only when its unknown value reaches an output. The chop register without
   reset gave 234 unknown outputs, and ``started`` 400, but ``phase`` without reset gave none,
-  because the first edge after reset reloads it before any output reads it. That register
-  has its reset all the same.
+  because the first edge after reset reloads it before any output reads it (the same runs on
+  patched copies). That register has its reset all the same.
 - **Flow.** The platform's slow and fast libraries are characterised at 1.08 V, 125 C and at
   1.32 V, -40 C, wider than the channel's 1.14 to 1.26 V and -20 to 85 C, so the slacks are on
   the safe side. The SDC assumes that rst_n comes from a register on the same clock, that
   10 ns of the 50 ns piece covers the logic on either side, and that each output drives one
   kit gate at the end of a 20 fF wire. The worst setup path is the chop register, which
-  launches on the falling edge and is timed against half a period.
+  launches on the falling edge and is timed against half a period (13.93 ns at slow, 0.090 ns
+  of hold at fast, from the flow's reports on the routed layout, ``signoff sim
+  signoff/lufdex.toml flow`` at commit 76c84f7 and the same in the sign-off run of commit
+  eea3202).
 
 Real-number model
 -----------------
@@ -875,3 +880,22 @@ Planted fault of the model
   cell extracted). The SNDR over the four symbols stays at 48.2 dB, because they carry one
   sign pair and the fitted complex gain takes up the swap. It is the configuration's
   ``[[fault]]`` on model_agreement.
+
+Power split
+-----------
+
+- **Ammeters in the power deck.** The power bench reads each block's share of the supply
+  through a 0 V source in its supply, in a copy of lufdex_core whose blocks take their supply
+  from extra pins (``lufdex/power.py``). With the ammeters in, both lengths stopped on
+  'timestep too small' at the clock buffer's inner node under the deck's first options
+  (reltol 1e-4, gmin 1e-10), at 0.885 us at 8 points and 1.46 us at 16 points, and an ammeter in
+  the sequencer's supply stopped it at 0.145 us under every option of its ladder. The new
+  branch equations change the numbers enough to move the stop that this deck has shown before
+  (solver and corners, above). The sequencer's share is now what remains of the supply, and
+  1 aF on every node (cshunt) comes first in the ladder. Both lengths then ran through, and the
+  power moved by under 0.003 % (p8 0.650895 to 0.650912 mW, p16 0.367827 to 0.367836 mW,
+  ``signoff sim signoff/lufdex.toml power --corner tt``, drawn cell extracted, other blocks
+  schematic).
+- **Its cost.** With cshunt the bench took 34.1 core-minutes in the sign-off run of commit
+  eea3202 against 19.5 before (``doc/bench_times.rst``). The split could run outside CI as a
+  recorded run, with the power bench back on its old deck (``signoff/pending``, ci_time).
