@@ -15,7 +15,7 @@ vdd vdd 0 pwl(0 0 0.3u {vdd})
 * The clock tree's last buffer drives clk from the chip's digital supply, so its current stays
 * out of the channel's supply.
 vclkdd clkdd 0 {vdd}
-vclk clk_in 0 pulse(0 {vdd} {clock_start} 1n 1n {piece/2-1n} {piece})
+vclk clk_in 0 pulse(0 {vdd} {clock_start} 0.2n 0.2n {piece/2-0.2n} {piece})
 xclkbuf clk clk_in clkdd 0 sg13g2_buf_4
 vrst rst_n 0 pwl(0 0 {tp0-piece/4} 0 {tp0-piece/4+1n} {vdd})
 vlen len16 0 {len*vdd}

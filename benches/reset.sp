@@ -3,7 +3,7 @@ integrator reset from both ends of full scale, both lengths
 * The channel runs' options (lufdex/channel.py), with gmin at 1e-10 as in the power deck.
 .option method=trap xmu=0.45 reltol=1e-3 chgtol=3e-14 gmin=1e-10 klu
 .param piece={50n*(1+len)} nup={6*(1+len)} vd=0.13 edge=100p lag=0.2n
-.param trel={10.5n + 6*(2-len)*50n + 10*piece}
+.param trel={10.1n + 6*(2-len)*50n + 10*piece}
 .param tr1={trel + nup*piece}
 .param tb={tr1 + 2*piece}
 .param tr2={tb + nup*piece}
@@ -16,7 +16,7 @@ integrator reset from both ends of full scale, both lengths
 vdd vdd 0 pwl(0 0 0.3u {vdd})
 * kit clock buffer on its own supply
 vclkdd clkdd 0 {vdd}
-vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n {piece/2-1n} {piece})
+vclk clk_in 0 pulse(0 {vdd} 10n 0.2n 0.2n {piece/2-0.2n} {piece})
 xclkbuf clk clk_in clkdd 0 sg13g2_buf_4
 vlen len16 0 {len*vdd}
 vinp srcp 0 pwl(0 {0.65+vd/2} {tb-piece} {0.65+vd/2} {tb-piece+1n} {0.65-vd/2})
@@ -30,7 +30,7 @@ vfs fs 0 pwl(0 0 {trel+lag} 0 {trel+lag+edge} {vdd} {tr1+lag} {vdd} {tr1+lag+edg
 + {tb+lag} 0 {tb+lag+edge} {vdd} {tr2+lag} {vdd} {tr2+lag+edge} 0)
 vzero zero 0 pwl(0 {vdd} {trel+lag} {vdd} {trel+lag+edge} 0 {tr1+lag} 0 {tr1+lag+edge} {vdd}
 + {tb+lag} {vdd} {tb+lag+edge} 0 {tr2+lag} 0 {tr2+lag+edge} {vdd})
-vchop chop 0 pulse(0 {vdd} {10.5n+piece/2+lag} {edge} {edge} {piece-edge} {2*piece})
+vchop chop 0 pulse(0 {vdd} {10.1n+piece/2+lag} {edge} {edge} {piece-edge} {2*piece})
 vlow low 0 0
 vhigh high 0 {vdd}
 
@@ -50,7 +50,7 @@ foreach len 0 1
   reset
   let piece = 50e-9*(1 + $len)
   let nup = 6*(1 + $len)
-  let trel = 10.5e-9 + 6*(2 - $len)*50e-9 + 10*piece
+  let trel = 10.1e-9 + 6*(2 - $len)*50e-9 + 10*piece
   let tr1 = trel + nup*piece + 0.2e-9
   let tr2 = tr1 + (2 + nup)*piece
   let tend = tr2 + 60e-9

@@ -298,7 +298,7 @@ def chain_deck(header: str, netlist: Path, vdd: float, lines_v: dict, folder: Pa
     lines.append(f"vrst rst 0 pwl(0 {vdd:g} {CHAIN_RESET_NS}n {vdd:g} {CHAIN_RESET_NS + EDGE_NS:g}n 0)")
     for length in LENGTHS:
         piece = PIECE_NS[length]
-        lines.append(f"vclk{length} clk{length} 0 pulse(0 {vdd:g} {piece / 2:g}n 1n 1n {piece / 2 - 1:g}n {piece}n)")
+        lines.append(f"vclk{length} clk{length} 0 pulse(0 {vdd:g} {piece / 2:g}n 0.2n 0.2n {piece / 2 - 0.2:g}n {piece}n)")
     lines.append("")
     lines.append("* MULTIPLIERS AND INTEGRATORS")
     for length in LENGTHS:

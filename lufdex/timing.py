@@ -2,7 +2,10 @@ from dataclasses import dataclass
 
 GUARD_S = 10e-9      # signal symbol boundary after the P0 clock edge
 READ_SHARE = 0.25    # bins are read a quarter of the way into P0
-EDGE_S = 1e-9        # clock rise and fall
+# The clock buffer's input edge is what a preceding clock-tree stage gives it. The 1 ns edge of
+# the first benches held the buffer in its high-gain region and cost up to a fifth of a channel
+# run's Newton iterations.
+EDGE_S = 0.2e-9      # clock rise and fall at the clock buffer's input
 
 
 @dataclass(frozen=True)
