@@ -57,8 +57,6 @@ let tend = t1 + 1e-9
 set tp0v = $&tp0
 set t1v = $&t1
 set tendv = $&tend
-* The step may grow to 5 ns between clock edges. At reltol 1e-3 with that step both lengths once
-* stopped inside the sequencer, so reltol stays at 1e-4.
 tran 1n $tendv 0 5n
 let supply_w = -v(vdd)*vdd#branch
 meas tran p_w avg supply_w from=$tp0v to=$t1v

@@ -631,6 +631,13 @@ Stability and power run time
   most of a clock cycle's 250 or so points fall at its edges. The datasheet still asks for
   16 reset cycles before a bin is read, because the bins need them and the supply current
   does not.
+- **Power at reltol 1e-3.** With the clock buffer's 0.2 ns input edges the deck ran through
+  at reltol 1e-3 (cshunt and gmin as before) at both lengths, where it had stopped inside
+  the sequencer at 1 ns edges. It read 0.651827 and 0.368295 mW (ratio 0.56502) against
+  0.650963 and 0.367849 mW (0.56508) at reltol 1e-4, and every block's share within 0.1 uW,
+  in 270 and 526 s of one core against about 540 and 1250 s (hand runs of the decks of
+  ``signoff sim signoff/lufdex.toml power --corner tt``, commit aa6e938, on a shared
+  machine). The ladder now starts at reltol 1e-3 and falls back to reltol 1e-4.
 
 Step control
 ------------
@@ -733,11 +740,42 @@ compared, because the runs shared the machine.
      - 15,637
      - none
 
+- **Clock buffer input edge.** The pulse source fed the clock buffer with 1 ns edges, slower
+  than a clock-tree stage gives, and the buffer spent them in its high-gain region. With
+  0.2 ns edges (``EDGE_S``, and the sequencer's output delay kept at 200 ps after the
+  edge's 50 % point) the same trim deck took 15,792 Newton iterations against 19,779 and
+  moved its trim bins by at most 8.6 uV. Over the first two mismatch samples of ``offset`` at
+  each locked corner (``signoff sim signoff/lufdex.toml offset --samples 2``, commit
+  aa6e938, against the clean-clone run of commit eea3202) the trim runs took 15 to 20 %
+  fewer iterations, and the corner runs 19 % fewer at tt, 10 to 14 % at fast_hot and under
+  2 % at slow_cold. The row figures moved by at most 9.2 uV (trimmed_mv, tt sample 2), 5.4 uV
+  (trimmed_bin2_mv), 2.4 uV (settle_mv) and 5.3 uV (untrimmed_mv), the gain by at most
+  0.07 %, and one trim bin by 14.7 uV (tt sample 2, code 8, I) without changing a code.
+  ``reset`` read 0.00056 % at tt against 0.00058 %, and ``power`` 0.650963 and 0.367849 mW
+  against 0.650912 and 0.367836 mW. The power, reset and model decks take the same edges.
+- **Non-overlap generators.** Each integrator's CMFB has its own non-overlap generator of
+  twelve kit cells, and they switch at every edge. On the trim deck with the 0.2 ns edges
+  (15,924 iterations), generators with two delay inverters a phase instead of four took
+  14,454, one generator of four shared by both integrators 16,356 (26 fewer devices to
+  load), and one shared generator of two 14,895 (34 fewer). These change the CMFB's
+  non-overlap and its phase wiring for at most a tenth of the run time, so they were not
+  taken.
 - **Reset cycles.** With 8 or 12 reset cycles instead of 16, the trim run and the corner run
   of sample 1 at each locked corner moved the trim bin at code 8 by up to 32 and 12.6 uV and
   the bin of symbol 0 by up to 24 and 8.4 uV (hand runs of the signoff decks through
   ``lufdex.channel``). The channel still settles at the microvolt level after 12 cycles, so
   the 16 cycles stand.
+- **What settles in the reset cycles.** A run of the trim deck of tt sample 1 with reset
+  held for 3.2 us (0.2 ns clock edges, node voltages averaged over each clock period) shows
+  what still moves. The output common-mode reference vcm_out, a divider of about 84 kohm
+  with 1.5 pF, settles with a time constant of about 0.22 us and is still 5.0 mV from its
+  final value when the 16 cycles end at 1.11 us, and the integrators' output common mode
+  follows it (8.2 mV). The summing nodes and the multipliers' common-mode loops are 0.7 to
+  0.9 mV off, the OTA bias 72 uV, the DAC reference du 5 to 8 uV and the coefficient lines
+  12 uV. The bins see these only through mismatch, which is why fewer cycles move them by
+  tens of microvolts and why ``offset_ready`` reads up to 0.028 mV. A common-mode reference
+  of lower resistance and less decoupling would let the channel wake in fewer cycles. Not
+  changed yet.
 - **Larger steps.** A larger xtrtol cuts time points but not iterations, because each point
   then takes more of them. The corner run at xtrtol 5 took as many iterations as at xtrtol 2
   (step control, above), and the reset cycles at xtrtol 7 saved 5 %.

@@ -17,14 +17,15 @@ _FATAL = re.compile(
 )
 
 # SOLVER LADDER
-# The gate-level sequencer stops gear at reltol 1e-3, and the trapezoidal rule, on 'timestep too
-# small' inside its cells at a rising clk edge, where many flops switch at once. Every run takes
-# reltol 1e-4 with gmin raised to 1e-10 (under 0.1 nA a junction) and 1 aF on every node
+# Every run takes gmin raised to 1e-10 (under 0.1 nA a junction) and 1 aF on every node
 # (cshunt). Without cshunt both lengths stopped at the clock buffer's inner node once the
-# ammeters of the supply split were in, and cshunt moved the power by under 0.003 %. A stalled
-# length is run again with 1 Tohm on every node as well (rshunt, about 1 nA over the thousand
-# nodes).
-SOLVER_OPTIONS = ("reltol=1e-4 gmin=1e-10 cshunt=1e-18 klu",
+# ammeters of the supply split were in, and cshunt moved the power by under 0.003 %. With the
+# clock buffer's 0.2 ns input edges both lengths run through at reltol 1e-3, within 0.13 % of
+# reltol 1e-4 in half the time. A length that stalls is run again at reltol 1e-4, which the
+# gate-level sequencer needed at 1 ns input edges, and then with 1 Tohm on every node as well
+# (rshunt, about 1 nA over the thousand nodes).
+SOLVER_OPTIONS = ("reltol=1e-3 gmin=1e-10 cshunt=1e-18 klu",
+                  "reltol=1e-4 gmin=1e-10 cshunt=1e-18 klu",
                   "reltol=1e-4 gmin=1e-10 cshunt=1e-18 rshunt=1e12 klu")
 
 
