@@ -267,15 +267,15 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - 0.00703 %
      - 0.00003 %
      - at most 0.5 %
-   * - Bias start-up after 1 us and 100 us ramps (startup)
-     - 0.006 us
-     - 0.015 us
-     - 0 us
-     - at most 2 us
-   * - Bias start-up from the dead state (startup)
-     - 0.18 us
+   * - Bias start-up after 1 us and 100 us ramps, worse length (startup, run below)
+     - 0.11 us
      - 0.19 us
-     - 0.10 us
+     - 0.035 us
+     - at most 2 us
+   * - Bias start-up from the dead state, worse length (startup, run below)
+     - 0.39 us
+     - 0.49 us
+     - 0.28 us
      - at most 2 us
    * - Supply power, 8 points (power)
      - 0.651 mW
@@ -360,11 +360,61 @@ input, fold source, both cascodes and sink, the coefficient generator's follower
 replica source sink, and the bias core, two output mirrors and the trim reference's pair, tail
 and mirror.
 
-The start-up time after a ramp is at most 0.015 us because the reference is inside or
-almost inside its band when each ramp ends, and the rows ``startup_running_1us`` and ``startup_running_100us`` require each
-ramp to end inside the band of a forced-start run. From the dead state (vbn at 0 V, vbp at
-vdd, supply up) the reference reaches its band in 0.1 to 0.2 us. Without the start-up injector
-it stays dead at slow_cold (``make no-injector``).
+The start-up rows come from ``signoff sim signoff/lufdex.toml startup`` at the three corners
+on commit 38d3f31 (schematic of lufdex_bias), not from the sign-off run. Every bias output of
+that bench carries the input devices of the blocks it feeds: the receiving diode at size, the
+gates mirrored from it, XMA2 of both common-mode amplifiers on vcm_sum and the CMFB sampling
+capacitors, held in their sample phase, on vcm_out. The bench runs at both lengths, and each
+row takes the worse length. The band is 1 % about the current of a forced-start run at the
+same length, read in the receiving diode of the I integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure (startup)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Reference current, 8 points
+     - 10.00 uA
+     - 7.32 uA
+     - 14.52 uA
+   * - Reference current, 16 points
+     - 5.02 uA
+     - 3.68 uA
+     - 7.29 uA
+   * - Into the band after the 1 us ramp, 8 points
+     - 0.055 us
+     - 0.087 us
+     - 0.009 us
+   * - Into the band after the 1 us ramp, 16 points
+     - 0.112 us
+     - 0.185 us
+     - 0.035 us
+   * - Into the band after the 100 us ramp, both lengths
+     - 0 us
+     - 0 us
+     - 0 us
+   * - Into the band from the dead state, 8 points
+     - 0.29 us
+     - 0.36 us
+     - 0.16 us
+   * - Into the band from the dead state, 16 points
+     - 0.39 us
+     - 0.49 us
+     - 0.28 us
+
+Every ramp and every dead-state start ends inside the band at both lengths, as the rows
+``startup_running_1us`` and ``startup_running_100us`` require for the ramps. After the 100 us
+ramp the reference is already in its band when the ramp ends. After the 1 us ramp the
+receivers' loads keep it out of its band for up to 0.19 us, against 0.015 us at most with the
+small diodes that the bench carried in the sign-off run. At 16 points, where the currents
+halve, it takes two to four times as long as at 8 points. From the dead state (vbn at 0 V, vbp at vdd, supply
+up) the reference reaches its band in 0.16 to 0.49 us. Without the start-up injector the same
+bench takes 5.3 us at 8 points and 6.7 us at 16 points at tt, 0.61 us and 0.73 us at
+fast_hot, and does not start within 20 us at slow_cold at either length (``make no-injector``
+on commit 38d3f31, schematic of lufdex_bias).
 
 Sequencer
 ---------
@@ -404,7 +454,7 @@ level-loop unity gain at ss with bcs passives, 85 C, 1.14 V, no level-loop unity
 85 C, 1.14 V, the stability deck did not finish at ss, 85 C, 1.14 V and at sf, -20 C,
 1.14 V, and the reset deck stopped at ss, 85 C, 1.14 V. ``mult_dc`` failed at every crossing
 then, because it probed the extracted cell's devices by their schematic names. The trim
-DAC's linearity, the input range and the start-up bench's loads are open, and the sweeps
+DAC's linearity and the input range are open, and the sweeps
 ``make yield8`` and ``make offset16-sweep`` have not run on this circuit.
 
 .. image:: frame8_outputs.png
@@ -445,7 +495,8 @@ lengths, at tt (stability, same run: drawn cell extracted, other blocks schemati
 .. image:: startup.png
 
 Reference branch current after supply ramps of 1 us and 100 us and from the dead state at tt
-(startup, same run, schematic of lufdex_bias).
+(startup, the sign-off run above, 8 points with the small diode loads that the bench carried
+then, schematic of lufdex_bias).
 
 The other plots are drawn by ``make plots`` (``python3 -m lufdex.plots``) from the sign-off
 run's folder.

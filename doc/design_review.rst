@@ -6,7 +6,7 @@ Each finding below changed the plan. A second reading of the plan and the specif
 without simulation, found the cases S1 to S4, which we took along with the first transistor
 cut. A review of the first cut found the cases V1 to V5, and the change of the trim reference
 that followed was reviewed on its own (cases T1 and on). A review of the corners work found
-the cases W1 to W7; W2, W4 and W7 are closed here, and W1, W3, W5 and W6 are open.
+the cases W1 to W7; W2, W4, W6 and W7 are closed here, and W1, W3 and W5 are open.
 
 "Not yet built" means that the part which covers the case does not exist yet. It is listed
 in ``signoff/pending``.
@@ -348,8 +348,12 @@ well as at the circuit.
    * - W6
      - The start-up bench loads the bias with small diodes and runs at 8 points only.
      - medium
-     - Not built yet (``signoff/pending``, startup_loads).
-     - Not built yet.
+     - Every bias output carries the input devices of its receivers from the schematics: the
+       receiving diode at size, the gates mirrored from it with their drains on vdd, XMA2 of
+       both common-mode amplifiers on vcm_sum and the CMFB sampling capacitors on vcm_out.
+       The bench runs at both lengths, and the figures that the rows read take the worse one.
+     - ``startup`` (rows bias_startup, startup_running_1us, startup_running_100us and
+       startup_dead_state); ``[[fault]]`` on startup_dead_state.
    * - W7
      - README's untrimmed offset did not say where it is read, and the datasheet said the
        crossings were not all recorded on this circuit.
