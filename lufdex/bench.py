@@ -15,12 +15,14 @@ CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 # stayed within 10 uV input-referred (shorted bins) or 0.1 dB and 0.1 % (frame, carrier gain)
 # of the same run at xtrtol 1 at every locked corner where the bench has a row
 # (doc/design_notes.rst, step control). The 8-point frame's SNDR is judged against xtrtol 1 at
-# reltol 1e-4, because the run at reltol 1e-3 was itself 0.22 dB from it at fast_hot.
+# reltol 1e-4, because the run at reltol 1e-3 was itself 0.22 dB from it at fast_hot. xtrtol 3
+# was compared at 8 points only, and the model keeps the settings its row was checked with.
 TRIM = channel.Solver(2, channel.LOOSE)
+TRIM8 = channel.Solver(3, channel.LOOSE)
 SOLVERS = {
-    "frame8": (TRIM, channel.Solver(2)),
+    "frame8": (TRIM8, channel.Solver(2)),
     "frame16": (TRIM, channel.Solver(5, channel.LOOSE)),
-    "offset": (TRIM, TRIM),
+    "offset": (TRIM8, TRIM8),
     "offset16": (TRIM, TRIM),
 }
 
