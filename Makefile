@@ -110,13 +110,14 @@ model-plot:
 	$(PYTHON) -m lufdex.model_plot $(MODEL_RUN) "$(MODEL_LABEL)" --out doc/model_sndr_level.png
 
 # STEP CONTROL OF THE CHANNEL BENCHES
-# Each channel bench, nominal, at the settings that were tried against its run at xtrtol 1;
-# tools/step_table.py writes the comparison into doc/step_control_table.rst.
-STEP_BENCHES := offset_x1 offset_x1l offset_x2l offset_x3l offset_x5l frame8_x1 frame8_x1l frame8_x2l frame8_x5l offset16_x1 offset16_x2l offset16_x5l frame8_x2 frame8_x1t
+# Each channel bench, nominal, at its chosen settings and its neighbours against its run at
+# xtrtol 1; tools/step_table.py writes the comparison into doc/step_control_table.rst.
+# tools/steps.toml holds further settings tried before the clock buffer's 0.2 ns edges.
+STEP_BENCHES := offset_x1 offset_x2l offset_x3l offset16_x1 offset16_x2l frame8_x1t frame8_x2
 
 step-check: requirements all
 	signoff sim tools/steps.toml $(STEP_BENCHES) --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/steps/corners
-	signoff sim tools/steps.toml frame16_x1 frame16_x2l frame16_x5l --corner tt -j $(JOBS) --out build/steps/typical
+	signoff sim tools/steps.toml frame16_x1 frame16_x5l --corner tt -j $(JOBS) --out build/steps/typical
 	$(PYTHON) tools/step_table.py doc/step_control_table.rst "make step-check" build/steps/corners build/steps/typical
 
 # RUNS OUTSIDE CI

@@ -80,3 +80,27 @@ def test_deck_sets_xtrtol_before_the_analysis_and_buffers_the_clock(tmp_path):
     assert not any(line.startswith("vclk clk 0") for line in lines)
     plain = channel.deck(run, conditions, tmp_path / "cells.spice", tmp_path / "out.txt")
     assert "set xtrtol" not in plain
+
+
+def _run(folder, figures, rows):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    for deck in ("trim_codes", "frame8"):
+        (folder / f"{deck}.log").write_text(f"No. of Data Rows : {rows}\n")
+
+
+def test_frame_without_reltol_1e3_reference_takes_the_tight_run(tmp_path):
+    figures = {"gain_per_us": 10.0, "trim_bin8_i_mv": -18.0, "sndr_db": 42.0}
+    _run(tmp_path / "spec" / "frame8_x1t" / "tt", figures, 200)
+    _run(tmp_path / "spec" / "frame8_x2" / "tt", dict(figures, sndr_db=41.9), 100)
+    output = tmp_path / "table.rst"
+    step_table.main(str(output), "test", str(tmp_path))
+    text = output.read_text()
+    assert "xtrtol 2\n     - 100, 100\n     - xtrtol 1, reltol 1e-4\n     - 0.50" in text
+    assert "-0.100" in text
+
+
+def test_labels():
+    assert step_table.label("x2l") == "xtrtol 2, loose"
+    assert step_table.label("x1t") == "xtrtol 1, reltol 1e-4"
+    assert step_table.label("x5") == "xtrtol 5"
