@@ -7,7 +7,7 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 plots logic flow model model-plot blocks step-check crossings no-injector yield8 frame16-corners offset16-sweep clean
+.PHONY: all seq gates layout layout-png merged cases requirements test check signoff frame8 plots logic flow model model-plot blocks step-check crossings no-injector yield8 frame16-corners offset16-sweep frame8-fullscale clean
 
 all: seq gates layout merged
 
@@ -153,6 +153,17 @@ offset16-sweep: all
 	signoff sim signoff/lufdex.toml offset16 --samples 8 -j $(JOBS)
 	$(PYTHON) tools/sweep_table.py build/signoff/lufdex.sim.offset16 "16-point offset over mismatch" \
 	  "signoff sim signoff/lufdex.toml offset16 --samples 8" doc/sweep_offset16.rst
+
+# The 8-point frame at every peak in PEAKS (differential volts), each peak in a folder of its own.
+# The table is written after every run, failures too, and a failed run or row fails the target.
+PEAKS ?= 0.3
+
+frame8-fullscale: all
+	status=0; for peak in $(PEAKS); do \
+	  signoff sim tools/fullscale.toml frame8_scaled -D peak=$$peak --corner tt,slow_cold,fast_hot -j $(JOBS) \
+	    --out build/fullscale/peak_$$peak || status=1; done; \
+	$(PYTHON) tools/fullscale_table.py doc/frame8_fullscale.rst "make frame8-fullscale PEAKS='$(PEAKS)'" \
+	  $(foreach peak,$(PEAKS),build/fullscale/peak_$(peak)) || status=1; exit $$status
 
 clean:
 	rm -rf build

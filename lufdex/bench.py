@@ -47,10 +47,18 @@ def _trim_figures(result: trim.TrimResult):
         _figure(f"trim_bin{code}_q_mv", 1e3 * value.imag)
 
 
-def frame_bench(points: int, solvers: tuple):
+def frame_bench(points: int, solvers: tuple, peak_v: float | None = None):
     header, netlist, folder = _environment()
     length = Length(points)
     case = frame.read(CASES / f"frame{points}.pwl")
+
+    # SCALED FRAME
+    # The reference bins are taken from the scaled frame, so the SNDR still compares like with like.
+    if peak_v is not None:
+        case = frame.scaled(case, peak_v)
+        frame.write(case, folder / f"frame{points}_scaled.pwl",
+                    f"python3 -m lufdex.bench frame{points} --peak {peak_v:g}")
+        _figure("input_peak_v", frame.peak(case))
 
     trim_solver, run_solver = solvers
     result = trim.run_trim(length, header, netlist, folder, solver=trim_solver)
@@ -131,7 +139,10 @@ def power_bench():
 def main(argv=None, solvers=None):
     parser = argparse.ArgumentParser(prog="python3 -m lufdex.bench")
     parser.add_argument("bench", choices=["frame8", "frame16", "offset", "offset16", "power"])
+    parser.add_argument("--peak", type=float, help="scale the frame to this differential peak in volts")
     args = parser.parse_args(argv)
+    if args.peak is not None and not args.bench.startswith("frame"):
+        parser.error("--peak applies to the frame benches only")
     pair = (solvers or SOLVERS)[args.bench] if args.bench != "power" else None
     try:
         if args.bench == "offset":
@@ -141,7 +152,7 @@ def main(argv=None, solvers=None):
         elif args.bench == "power":
             power_bench()
         else:
-            frame_bench(int(args.bench[5:]), pair)
+            frame_bench(int(args.bench[5:]), pair, args.peak)
     except (channel.SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,10 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lufdex import channel, frame, metrics, reference, trim
+from lufdex import bench, channel, frame, metrics, reference, trim
 from lufdex.timing import EDGE_S, GUARD_S, Length
 
 
@@ -208,6 +209,25 @@ def test_garbled_frame_file_fails(tmp_path):
     path.write_text("* points 8 symbols 1 seed 1\n0 0\n1e-9\n")
     with pytest.raises(ValueError):
         frame.read(path)
+
+
+def test_scaled_frame_peaks_exactly_and_keeps_its_shape():
+    case = frame.read(Path(__file__).parent / "cases" / "frame8.pwl")
+    louder = frame.scaled(case, 0.3)
+    assert frame.peak(louder) == 0.3
+    assert np.array_equal(louder.times, case.times)
+    assert (louder.points, louder.symbols, louder.seed) == (case.points, case.symbols, case.seed)
+    assert np.allclose(louder.volts * frame.peak(case) / 0.3, case.volts, rtol=1e-12, atol=0)
+    ideal = reference.bins(case.times, case.volts, Length(8), 1, case.symbols)
+    scaled = reference.bins(louder.times, louder.volts, Length(8), 1, case.symbols)
+    assert metrics.sndr_evm(ideal, scaled)[0] > 200
+    with pytest.raises(ValueError):
+        frame.scaled(frame.carrier_at(8, 2, 0), 0.0)
+
+
+def test_scaled_frame_is_for_frame_benches_only():
+    with pytest.raises(SystemExit):
+        bench.main(["offset", "--peak", "0.3"])
 
 
 # CHANNEL DECK
