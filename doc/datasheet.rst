@@ -337,6 +337,40 @@ The 16-point frame at the other two corners gives 35.7 dB at slow_cold and 40.4 
 fast_hot (``make frame16-corners``, ``doc/sweep_frame16.rst``, commit d0a828d's circuit, drawn
 cell extracted, other blocks schematic; signoff labels these channel runs "on the schematic").
 
+At the rated input of 0.3 V differential peak, the 8-point bin holds at least 25 dB of SNDR
+at every corner. The runs take the frame bench's test frame, scaled from its 0.203 V peak to
+exactly 0.3 V, and scale the reference bins with it (``make frame8-fullscale``, table
+"8-point frame scaled in level", commit de37e31, drawn cell extracted with its fingers merged,
+other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR
+     - EVM
+     - Gain
+     - Peak output swing
+   * - tt
+     - 38.8 dB
+     - 1.14 %
+     - 10.91 per us
+     - 0.215 V
+   * - slow_cold
+     - 27.5 dB
+     - 4.24 %
+     - 8.57 per us
+     - 0.172 V
+   * - fast_hot
+     - 42.9 dB
+     - 0.71 %
+     - 13.19 per us
+     - 0.260 V
+
+The slow_cold corner has the least margin, because the channel compresses the largest
+excursions there. Symbols whose own peak is 0.29 V or more read 3.1 to 4.8 % below the fitted
+gain, and the others read 2.0 to 3.3 % above it (same run).
+
 The real-number model agrees with the transistor channel within 0.11 dB of RMS bin magnitude
 over the first four symbols of the 8-point frame at tt (152.97 mV from the transistors, drawn
 cell extracted, against 154.99 mV from the model). Its dynamic range at 8 points is 42.7 dB,
@@ -404,7 +438,7 @@ level-loop unity gain at ss with bcs passives, 85 C, 1.14 V, no level-loop unity
 85 C, 1.14 V, the stability deck did not finish at ss, 85 C, 1.14 V and at sf, -20 C,
 1.14 V, and the reset deck stopped at ss, 85 C, 1.14 V. ``mult_dc`` failed at every crossing
 then, because it probed the extracted cell's devices by their schematic names. The trim
-DAC's linearity, the input range and the start-up bench's loads are open, and the sweeps
+DAC's linearity and the start-up bench's loads are open, and the sweeps
 ``make yield8`` and ``make offset16-sweep`` have not run on this circuit.
 
 .. image:: frame8_outputs.png

@@ -6,7 +6,7 @@ Each finding below changed the plan. A second reading of the plan and the specif
 without simulation, found the cases S1 to S4, which we took along with the first transistor
 cut. A review of the first cut found the cases V1 to V5, and the change of the trim reference
 that followed was reviewed on its own (cases T1 and on). A review of the corners work found
-the cases W1 to W7; W2, W4 and W7 are closed here, and W1, W3, W5 and W6 are open.
+the cases W1 to W7; W2, W4, W5 and W7 are closed here, and W1, W3 and W6 are open.
 
 "Not yet built" means that the part which covers the case does not exist yet. It is listed
 in ``signoff/pending``.
@@ -343,8 +343,11 @@ well as at the circuit.
    * - W5
      - The datasheet claims 0.3 V differential peak, and the test frame peaks at 0.203 V.
      - medium
-     - Not built yet (``signoff/pending``, input_range).
-     - Not built yet.
+     - The 8-point frame bench runs on the test frame scaled to exactly 0.3 V peak, with its
+       reference scaled alike. SNDR is 38.8, 27.5 and 42.9 dB at tt, slow_cold and fast_hot
+       (commit de37e31, drawn cell extracted), so the 0.3 V rating stands.
+     - ``make frame8-fullscale`` (row bin_sndr_scaled of ``tools/fullscale.toml``);
+       ``test_scaled_frame_peaks_exactly_and_keeps_its_shape``.
    * - W6
      - The start-up bench loads the bias with small diodes and runs at 8 points only.
      - medium

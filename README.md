@@ -64,7 +64,7 @@ ends in SIGNOFF PASS: zero DRC errors, an LVS match, its row met at every corner
 layout fault (XQ4's drain strapped to qb) caught by LVS. Work that has no row in the
 configuration yet stays open in `signoff/pending` with its reason: the crossed corners, the
 recorded sweeps, the CI time (85 minutes and 409 core-minutes against the 200 of the budget),
-the trim DAC's linearity, the input range and the start-up bench's loads.
+the trim DAC's linearity and the start-up bench's loads.
 
 ## Use
 
