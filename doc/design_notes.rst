@@ -646,7 +646,7 @@ ngspice sets trtol to 1 in any deck with an XSPICE device and ignores ``.option 
 the channel runs stepped at trtol 1 whatever the deck asked. ``set xtrtol=N`` before the
 analysis keeps N. We chose each channel bench's step control and tolerances from trials
 against the same bench at xtrtol 1 with the default tolerances, the settings every channel
-run had before. Each trial is a bench of ``tools/steps.toml`` (``python3 tools/step_check.py
+run had before, and for the 8-point frame against xtrtol 1 at reltol 1e-4. Each trial is a bench of ``tools/steps.toml`` (``python3 tools/step_check.py
 BENCH XTRTOL [loose]``), run nominal at the three locked corners with the clock buffer in
 place, with "loose" standing for chgtol 3e-14, abstol 1e-10 and vntol 1e-5
 (``channel.LOOSE``). The bounds were 10 uV input-referred on every shorted bin (both trim
@@ -658,40 +658,40 @@ where its row is.
 
 .. include:: step_control_table.rst
 
-- **Trim runs.** xtrtol 2 with the loose tolerances moved the trim bins by at most 4.6 uV at
-  8 points and 2.8 uV at 16 points. At xtrtol 3 a trim bin moved by 11.3 uV at fast_hot and
-  at xtrtol 5 by 18.2 uV, so every trim run takes xtrtol 2 with the loose tolerances. Its
-  Newton iterations fell from about 29,900 to 18,500 to 19,200 at 8 points and from about
-  47,400 to 29,800 to 31,200 at 16 points.
-- **Offset corner runs.** xtrtol 2 with the loose tolerances moved the shorted bins by at
-  most 4.8 uV at 8 points and 3.4 uV at 16 points, and the gain by at most 0.014 %. xtrtol 3
-  and 5 also stayed within 10 uV at 8 points (5.2 and 8.6 uV), but the 8-point corner run at
-  xtrtol 5 took as many Newton iterations as at xtrtol 2 at fast_hot (29,590 against 29,288),
-  because each point then needs more of them. Both offset benches take xtrtol 2 with the loose
-  tolerances for both runs.
-- **8-point frame.** Its SNDR moved by 0.33 dB at fast_hot with the loose tolerances alone,
-  by up to 0.39 dB at xtrtol 2 with them and by up to 0.56 dB at xtrtol 5, while its bins and
-  gain moved little. The same frame at xtrtol 1 and reltol 1e-4 (``signoff sim
-  tools/steps.toml frame8_x1t``, about twice the iterations) showed why: it read 43.789,
-  38.553 and 42.032 dB at tt, slow_cold and fast_hot, so the reference at reltol 1e-3 is
-  itself 0.09, 0.13 and 0.22 dB from a tighter solution. Against that run, xtrtol 2 with the
-  default tolerances (``frame8_x2``) is within 0.055 dB and 0.064 % at every corner (43.785,
-  38.498 and 42.069 dB) and took 119,320 Newton iterations in the frame run at fast_hot
-  against about 150,000. The frame run takes xtrtol 2 with the default tolerances, and its
-  trim run xtrtol 2 with the loose tolerances, the trim deck that the offset bench checked.
-- **16-point frame.** At tt, xtrtol 5 with the loose tolerances moved the SNDR by 0.015 dB
-  and the gain by 0.002 %, and cut the frame run from 287,000 to 151,000 Newton iterations
-  (xtrtol 2: 0.023 dB and 186,000). The frame run takes xtrtol 5 with the loose tolerances,
-  and the trim run xtrtol 2. Its row is at tt alone, and ``make frame16-corners`` runs it at
-  the extremes with settings that were not compared there.
+- **Trim runs.** At 8 points xtrtol 3 with the loose tolerances moved the trim bins by at most
+  7.9 uV (fast_hot) and xtrtol 2 by 5.0 uV. With the 1 ns clock edges xtrtol 3 had moved a
+  trim bin by 11.3 uV at fast_hot. The trims of the 8-point offset and frame benches take
+  xtrtol 3 and the 16-point trims xtrtol 2 (4.1 uV), all with the loose tolerances. The
+  model bench keeps xtrtol 2, the setting its row was compared with.
+- **Offset corner runs.** At 8 points xtrtol 3 with the loose tolerances moved the shorted
+  bins by at most 8.4 uV and the gain by 0.022 %, and took 9 to 14 % fewer Newton iterations
+  than xtrtol 2 (21,459 against 24,964 in the corner run at slow_cold). At 16 points xtrtol 2
+  moved them by at most 4.5 uV and the gain by 0.006 %. The 8-point offset bench takes
+  xtrtol 3 and the 16-point one xtrtol 2, for both runs.
+- **8-point frame.** Against xtrtol 1 at reltol 1e-4, the frame run at xtrtol 2 and reltol
+  1e-3 read the SNDR 0.095, 0.071 and 0.196 dB low at tt, slow_cold and fast_hot, so it
+  misses the 0.1 dB bound at fast_hot, where it had been within 0.055 dB with the 1 ns edges.
+  Tighter settings did not close in on the reference: reltol 5e-4 at xtrtol 2 read 0.180 dB
+  high at tt, 0.185 dB low at slow_cold and 0.400 dB low at fast_hot, and reltol 3e-4 read
+  0.052 dB low at fast_hot for 47 % more iterations (hand runs of the frame bench with those
+  options for the frame run alone, circuit of commit aa6e938). The frame's SNDR therefore
+  carries 0.2 to 0.4 dB of numerical scatter at these tolerances, against more than 13 dB of
+  margin on its row. The frame run keeps xtrtol 2 at reltol 1e-3, within 0.25 dB (1 % of the
+  row's limit) of the reference at every corner, and the 0.1 dB bound stays missed at
+  fast_hot.
+- **16-point frame.** At tt, xtrtol 5 with the loose tolerances moved the SNDR by 0.042 dB and
+  the gain by 0.012 %, and cut the frame run from 263,914 to 120,253 Newton iterations. The
+  frame run takes xtrtol 5 with the loose tolerances, and the trim run xtrtol 2. Its row is
+  at tt alone, and ``make frame16-corners`` runs it at the extremes with settings that were
+  not compared there.
 - **What was not tried.** Per-corner settings, and any mismatch sample: every trial ran
-  nominal, while the offset rows run 8 samples. A run that stalls still falls back to the reference settings and the solver
-  ladder.
-- **Runs.** The trials ran as ``signoff sim`` of these benches on a machine shared with
-  other runs, so wall times are not comparable and only time points and iterations are
-  given. ``offset`` at xtrtol 5 ran at tt first and at the extremes later. A run of
-  ``offset`` at xtrtol 3 without the loose tolerances, and one of the 16-point frame with the
-  loose tolerances alone, were stopped before they gave figures and are not in the table.
+  nominal, while the offset rows run 8 samples. A run that stalls still falls back to the
+  reference settings and the solver ladder.
+- **Runs.** The table comes from ``signoff sim tools/steps.toml`` of the benches in
+  ``make step-check`` on the circuit of commit aa6e938, the first with 0.2 ns clock edges, on
+  a machine shared with other runs, so only time points and iterations are given. The
+  settings tried with the 1 ns edges (xtrtol 1 and 5 with the loose tolerances, the frame
+  at xtrtol 1 and reltol 1e-3) chose the same settings except the 8-point trims.
 
 Channel run cost
 ----------------
