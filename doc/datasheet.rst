@@ -117,7 +117,7 @@ at tt in the sign-off run named under Figures (drawn cell extracted, other block
      - 56.3 dB
      - 58.1 dB
    * - Supply power at tt
-     - 0.651 mW
+     - 0.652 mW
      - 0.368 mW
 
 Power
@@ -148,10 +148,10 @@ drives clk is on a supply of its own and is not counted.
      - 0.308 mW
      - 0.169 mW
    * - lufdex_seq, gate level
-     - 0.018 mW
+     - 0.019 mW
      - 0.009 mW
    * - Total
-     - 0.651 mW
+     - 0.652 mW
      - 0.368 mW
 
 Production trim
@@ -176,7 +176,7 @@ density, and was not run again at these conditions).
 Figures
 -------
 
-Every figure below comes from the whole sign-off run of commit eea3202 made by ``.ci/run`` in a
+Every figure below comes from the whole sign-off run of commit 2bf5409 made by ``.ci/run`` in a
 clean clone with an empty HOME, whose run times are in ``doc/bench_times.rst``. The channel
 rows simulate the drawn multiplier cell from its extracted layout (signoff's extraction, with
 the fingers of each device merged, ``make merged``) and the other blocks as schematics with
@@ -193,9 +193,9 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - fast_hot
      - Limit
    * - Bin SNDR, 8 points, after trim (frame8)
-     - 43.8 dB
+     - 43.7 dB
      - 38.5 dB
-     - 42.1 dB
+     - 41.9 dB
      - at least 25 dB
    * - Bin SNDR, 16 points, after trim (frame16)
      - 37.0 dB
@@ -203,29 +203,29 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - 
      - at least 24 dB (stretch)
    * - Offset after trim, worst of 8 samples (offset)
-     - 0.42 mV
+     - 0.40 mV
      - 0.47 mV
-     - 0.61 mV
+     - 0.62 mV
      - at most 1.0 mV
    * - Offset at bin 2 with the bin-1 code, worst of 8 (offset)
-     - 0.38 mV
+     - 0.36 mV
      - 0.45 mV
      - 0.64 mV
      - at most 1.0 mV
    * - Shorted symbol 0 against symbol 2, worst of 8 (offset)
-     - 0.016 mV
-     - 0.028 mV
-     - 0.008 mV
+     - 0.018 mV
+     - 0.027 mV
+     - 0.010 mV
      - at most 0.1 mV
    * - Offset before trim, worst of 8, read at 27 C and 1.2 V, referred through the corner's gain (offset)
      - 4.82 mV
-     - 5.06 mV
+     - 5.07 mV
      - 4.71 mV
      - reported
    * - Offset after trim, 16 points, worst of 2 samples (offset16)
-     - 0.22 mV
-     - 0.34 mV
-     - 0.22 mV
+     - 0.21 mV
+     - 0.35 mV
+     - 0.21 mV
      - at most 1.0 mV
    * - OTA phase margin, worse length (stability)
      - 86.0 deg
@@ -263,22 +263,22 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - 0.073 V
      - at least 0.05 V
    * - Reset residual 40 ns after reset, worst (reset)
-     - 0.00058 %
-     - 0.00703 %
+     - 0.00056 %
+     - 0.00717 %
      - 0.00003 %
      - at most 0.5 %
-   * - Bias start-up after 1 us and 100 us ramps, worse length (startup, run below)
+   * - Bias start-up after 1 us and 100 us ramps, worse length (startup)
      - 0.11 us
      - 0.19 us
      - 0.035 us
      - at most 2 us
-   * - Bias start-up from the dead state, worse length (startup, run below)
+   * - Bias start-up from the dead state, worse length (startup)
      - 0.39 us
      - 0.49 us
      - 0.28 us
      - at most 2 us
    * - Supply power, 8 points (power)
-     - 0.651 mW
+     - 0.652 mW
      - 
      - 
      - at most 2.2 mW
@@ -298,7 +298,7 @@ cell. Mismatch rows take the worst of their fixed-seed samples.
      - 0.096 %
      - at most 1 %
    * - RMS bin magnitude, model against transistors, first 4 symbols of the 8-point frame (model)
-     - 0.11 dB
+     - 0.12 dB
      - 
      - 
      - at most 0.5 dB
@@ -371,9 +371,9 @@ The slow_cold corner has the least margin, because the channel compresses the la
 excursions there. Symbols whose own peak is 0.29 V or more read 3.1 to 4.8 % below the fitted
 gain, and the others read 2.0 to 3.3 % above it (same run).
 
-The real-number model agrees with the transistor channel within 0.11 dB of RMS bin magnitude
-over the first four symbols of the 8-point frame at tt (152.97 mV from the transistors, drawn
-cell extracted, against 154.99 mV from the model). Its dynamic range at 8 points is 42.7 dB,
+The real-number model agrees with the transistor channel within 0.12 dB of RMS bin magnitude
+over the first four symbols of the 8-point frame at tt (152.87 mV from the transistors, drawn
+cell extracted, against 155.00 mV from the model). Its dynamic range at 8 points is 42.7 dB,
 from -39.3 dB against the test frame up to the rated 0.3 V input. That figure is the model
 alone, and it is an estimate, because the model's noise is a seeded random sequence sized from
 the multiplier's .noise. Above the frame's level the model's SNDR levels off near 13.6 dB,
@@ -394,9 +394,8 @@ input, fold source, both cascodes and sink, the coefficient generator's follower
 replica source sink, and the bias core, two output mirrors and the trim reference's pair, tail
 and mirror.
 
-The start-up rows come from ``signoff sim signoff/lufdex.toml startup`` at the three corners
-on commit 38d3f31 (schematic of lufdex_bias), not from the sign-off run. Every bias output of
-that bench carries the input devices of the blocks it feeds: the receiving diode at size, the
+The start-up rows come from ``startup`` in the sign-off run above (schematic of lufdex_bias).
+Every bias output of that bench carries the input devices of the blocks it feeds: the receiving diode at size, the
 gates mirrored from it, XMA2 of both common-mode amplifiers on vcm_sum and the CMFB sampling
 capacitors, held in their sample phase, on vcm_out. The bench runs at both lengths, and each
 row takes the worse length. The band is 1 % about the current of a forced-start run at the
@@ -443,7 +442,7 @@ Every ramp and every dead-state start ends inside the band at both lengths, as t
 ``startup_running_1us`` and ``startup_running_100us`` require for the ramps. After the 100 us
 ramp the reference is already in its band when the ramp ends. After the 1 us ramp the
 receivers' loads keep it out of its band for up to 0.19 us, against 0.015 us at most with the
-small diodes that the bench carried in the sign-off run. At 16 points, where the currents
+small diodes that the bench carried in the sign-off run of commit eea3202. At 16 points, where the currents
 halve, it takes two to four times as long as at 8 points. From the dead state (vbn at 0 V, vbp at vdd, supply
 up) the reference reaches its band in 0.16 to 0.49 us. Without the start-up injector the same
 bench takes 5.3 us at 8 points and 6.7 us at 16 points at tt, 0.61 us and 0.73 us at
@@ -529,8 +528,8 @@ lengths, at tt (stability, same run: drawn cell extracted, other blocks schemati
 .. image:: startup.png
 
 Reference branch current after supply ramps of 1 us and 100 us and from the dead state at tt
-(startup, the sign-off run above, 8 points with the small diode loads that the bench carried
-then, schematic of lufdex_bias).
+(startup, the sign-off run above, 8 points with the receivers' loads, schematic of
+lufdex_bias).
 
 The other plots are drawn by ``make plots`` (``python3 -m lufdex.plots``) from the sign-off
 run's folder.

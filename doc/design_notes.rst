@@ -782,11 +782,16 @@ compared, because the runs shared the machine.
 - **What sets the cost.** The iterations at each edge come from the switching of the clock
   buffer, the kit cells of the two CMFB non-overlap generators, the sequencer's bridges and
   the chop and coefficient switches, and every iteration evaluates every PSP device of the
-  channel. None of the changes that kept the bins within 10 uV cut more than 6 %. The
-  sign-off's time is set by the circuit time its rows need: 24 offset samples of two runs,
-  three 8-point frames, six 16-point offset samples and the 16-point frame. With the
-  present channel and benches the 250 core-minutes asked for the present sign-off are out of
-  reach, and the rows and samples are locked (``signoff/pending``, ci_time).
+  channel. Of the changes that kept the bins within 10 uV, the clock buffer's input edge cut
+  up to a fifth of the iterations and xtrtol 3 at 8 points a tenth, and no other more than
+  10 %. The sign-off's time is set by the circuit time its rows need: 24 offset samples of
+  two runs, three 8-point frames, six 16-point offset samples and the 16-point frame, each run
+  with 16 reset cycles after power-up. The clean-clone run of commit 2bf5409 took 330
+  core-minutes (``doc/bench_times.rst``). With the present channel and benches the 250
+  core-minutes asked for the sign-off are out of reach, and the rows and samples are locked
+  (``signoff/pending``, ci_time). A faster common-mode reference would let the channel wake
+  in fewer reset cycles (what settles in the reset cycles, above), which is the largest cut
+  left.
 
 Sequencer bench and flow
 ------------------------

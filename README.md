@@ -21,7 +21,7 @@ bias current halves.
 
 ## Results
 
-All figures come from the whole sign-off run of commit eea3202 made by `.ci/run` in a clean
+All figures come from the whole sign-off run of commit 2bf5409 made by `.ci/run` in a clean
 clone with an empty HOME (`doc/bench_times.rst` records its run times, and `doc/datasheet.rst`
 has more figures). The channel rows simulate the drawn multiplier cell from its extracted
 layout and the other blocks as schematics with estimated wire loads; the drawn cell's own row
@@ -31,25 +31,25 @@ range is the model's alone, with its noise estimated from .noise.
 
 | Row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 43.8 dB | 38.5 dB | 42.1 dB | ≥ 25 dB | met |
+| bin_sndr_typical, bin_sndr | Bin SNDR, 8 points (frame8) | 43.7 dB | 38.5 dB | 41.9 dB | ≥ 25 dB | met |
 | bin_sndr_16 | Bin SNDR, 16 points (frame16) | 37.0 dB |  |  | ≥ 24 dB, stretch | met |
-| offset_trimmed | Offset after trim, worst of 8 (offset) | 0.42 mV | 0.47 mV | 0.61 mV | ≤ 1.0 mV | met |
-| offset_trimmed_bin2 | Offset at bin 2 with the bin-1 code, worst of 8 (offset) | 0.38 mV | 0.45 mV | 0.64 mV | ≤ 1.0 mV | met |
-| offset_ready | Symbol 0 against symbol 2, shorted, worst of 8 (offset) | 0.016 mV | 0.028 mV | 0.008 mV | ≤ 0.1 mV | met |
-| offset_untrimmed | Offset before trim, worst of 8, read at 27 C and 1.2 V at the corner's process and referred to the input through the corner's gain (offset) | 4.82 mV | 5.06 mV | 4.71 mV | reported |  |
-| offset16_trimmed | Offset after trim, 16 points, worst of 2 (offset16) | 0.22 mV | 0.34 mV | 0.22 mV | ≤ 1.0 mV | met |
+| offset_trimmed | Offset after trim, worst of 8 (offset) | 0.40 mV | 0.47 mV | 0.62 mV | ≤ 1.0 mV | met |
+| offset_trimmed_bin2 | Offset at bin 2 with the bin-1 code, worst of 8 (offset) | 0.36 mV | 0.45 mV | 0.64 mV | ≤ 1.0 mV | met |
+| offset_ready | Symbol 0 against symbol 2, shorted, worst of 8 (offset) | 0.018 mV | 0.027 mV | 0.010 mV | ≤ 0.1 mV | met |
+| offset_untrimmed | Offset before trim, worst of 8, read at 27 C and 1.2 V at the corner's process and referred to the input through the corner's gain (offset) | 4.82 mV | 5.07 mV | 4.71 mV | reported |  |
+| offset16_trimmed | Offset after trim, 16 points, worst of 2 (offset16) | 0.21 mV | 0.35 mV | 0.21 mV | ≤ 1.0 mV | met |
 | ota_phase_margin | OTA phase margin (stability) | 86.0° | 85.2° | 86.7° | ≥ 55° | met |
 | cm_phase_margin | Common-mode loops (stability) | 68.8° | 74.1° | 64.1° | ≥ 55° | met |
 | level_loop_phase_margin | Coefficient generator's level loop (stability) | 74.0° | 70.2° | 80.8° | ≥ 55° | met |
 | headroom_*_v | Smallest V_DS − V_DSAT over OTA, coefficient, multiplier and bias paths (stability) | 0.072 V | 0.074 V | 0.067 V | ≥ 0.05 V | met |
-| reset_residual | Residual 40 ns after reset (reset) | 0.00058 % | 0.00703 % | 0.00003 % | ≤ 0.5 % | met |
-| bias_startup | Start-up after the ramp (startup) | 0.006 µs | 0.015 µs | 0 µs | ≤ 2 µs | met |
-| startup_dead_state | Start-up from the dead state (startup) | 0.18 µs | 0.19 µs | 0.10 µs | ≤ 2 µs | met |
-| power_8 | Power, 8 points (power) | 0.651 mW |  |  | ≤ 2.2 mW | met |
+| reset_residual | Residual 40 ns after reset (reset) | 0.00056 % | 0.00717 % | 0.00003 % | ≤ 0.5 % | met |
+| bias_startup | Start-up after the ramp, worse length (startup) | 0.11 µs | 0.19 µs | 0.035 µs | ≤ 2 µs | met |
+| startup_dead_state | Start-up from the dead state, worse length (startup) | 0.39 µs | 0.49 µs | 0.28 µs | ≤ 2 µs | met |
+| power_8 | Power, 8 points (power) | 0.652 mW |  |  | ≤ 2.2 mW | met |
 | power_16 | Power, 16 points (power) | 0.368 mW |  |  | ≤ 1.32 mW | met |
 | power_ratio | Power ratio, 16 over 8 points (power) | 0.565 |  |  | ≤ 0.60 | met |
 | mult_late_charge | Drawn multiplier: charge missing when the window opens (mult_settle, extracted) | 0.131 % | 0.165 % | 0.096 % | ≤ 1 % | met |
-| model_agreement | RMS bin magnitude, model against transistors, first 4 symbols of the 8-point frame (model) | 0.11 dB |  |  | ≤ 0.5 dB | met |
+| model_agreement | RMS bin magnitude, model against transistors, first 4 symbols of the 8-point frame (model) | 0.12 dB |  |  | ≤ 0.5 dB | met |
 | dynamic_range_model | Width of the model's SNDR curve at 3 dB, up to the rated 0.3 V input, noise estimated from .noise (model) | 42.7 dB |  |  | ≥ 34 dB, stretch | met |
 | sequencer_bench | Failures of the self-checking bench around the model (logic) | 0 |  |  | 0 | met |
 | sequencer_reset | Outputs unknown after reset, both lengths (logic) | 0 |  |  | 0 | met |
@@ -63,7 +63,7 @@ drawn multiplier cell (`layout/lufdex_mult_cell.tcl`, picture in `doc/lufdex_mul
 ends in SIGNOFF PASS: zero DRC errors, an LVS match, its row met at every corner and its planted
 layout fault (XQ4's drain strapped to qb) caught by LVS. Work that has no row in the
 configuration yet stays open in `signoff/pending` with its reason: the crossed corners, the
-recorded sweeps, the CI time (85 minutes and 409 core-minutes against the 200 of the budget)
+recorded sweeps, the CI time (57 minutes and 330 core-minutes against the 200 of the budget)
 and the trim DAC's linearity.
 
 ## Use
