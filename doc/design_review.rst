@@ -338,7 +338,8 @@ well as at the circuit.
      - The benches drove clk straight from the pulse source, with no source impedance.
      - medium
      - Every bench drives clk from a kit ``sg13g2_buf_4`` at transistor level on its own
-       supply, fed by the pulse source.
+       supply, fed by the pulse source (0.2 ns edges in the channel, power, reset and model
+       decks, as a clock-tree stage would give).
      - Every channel and block bench; ``tests/test_step_table.py`` checks the channel deck.
    * - W5
      - The datasheet claims 0.3 V differential peak, and the test frame peaks at 0.203 V.
