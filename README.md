@@ -99,8 +99,9 @@ drawn multiplier cell (`make layout`, which needs Magic and the klayout module o
 `PYTHON_EXE`), `make cases` writes the test frames into `tests/cases/` again and
 `make layout-png` draws the picture of the layout from the built GDS. Runs too long for CI write their
 tables into `doc/`: `make crossings` (the short benches at crossed corners), `make yield8`
-(the 8-point frame over 8 mismatch samples at slow_cold), `make frame16-corners` and
-`make offset16-sweep` (the 16-point offset over 8 samples at every corner). `make blocks` runs
+(the 8-point frame over 8 mismatch samples at slow_cold), `make frame16-corners`,
+`make offset16-sweep` (the 16-point offset over 8 samples at every corner) and
+`make frame8-fullscale` (the 8-point frame scaled to the rated 0.3 V peak at every corner). `make blocks` runs
 the block benches (`tools/blocks.toml`) at the locked corners, and `make step-check` runs the
 channel benches at the step controls that were tried for them and writes
 `doc/step_control_table.rst`. `.ci/run` installs what the project uses and runs `make check`
@@ -124,6 +125,7 @@ in a clean tree.
 | `tools/corner_runs.py` | runs the benches at crossed corners (`make crossings`) and without the start-up injector (`make no-injector`) |
 | `tools/sweeps.toml`, `tools/sweep_table.py` | the configuration of the recorded sweeps and the writer of their tables in `doc/` |
 | `tools/blocks.toml` | the block benches, outside the sign-off (`make blocks`) |
+| `tools/fullscale.toml`, `tools/fullscale_table.py` | the 8-point frame at the rated input peak and the writer of its table (`make frame8-fullscale`) |
 | `tools/steps.toml`, `tools/step_check.py`, `tools/step_table.py` | the channel benches at other step controls and tolerances, and the writer of their comparison (`make step-check`) |
 | `tools/merge_fingers.py` | merges the fingers of the drawn cell's extraction into the schematic's devices for the channel runs |
 | `tests/faults/` | planted faults, one patch each |
