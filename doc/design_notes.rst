@@ -773,9 +773,13 @@ compared, because the runs shared the machine.
   follows it (8.2 mV). The summing nodes and the multipliers' common-mode loops are 0.7 to
   0.9 mV off, the OTA bias 72 uV, the DAC reference du 5 to 8 uV and the coefficient lines
   12 uV. The bins see these only through mismatch, which is why fewer cycles move them by
-  tens of microvolts and why ``offset_ready`` reads up to 0.028 mV. A common-mode reference
-  of lower resistance and less decoupling would let the channel wake in fewer cycles. Not
-  changed yet.
+  tens of microvolts and why ``offset_ready`` reads up to 0.028 mV. The OTA bias moves with
+  vcm_out, because the CMFB's sampling capacitors hang between the two. With the vcm_out
+  divider at half its resistance (13 rppd units of 25 um instead of 50 um, about 4 uW more),
+  the same run left vcm_out 0.24 mV from its final value after 16 cycles, the output common
+  mode 0.56 mV, the summing nodes 0.14 mV and the OTA bias 7.5 uV. After 12 cycles it left
+  1.25 mV, 3.2 mV, 0.46 mV and 44 uV, and the level loop, 0.17 mV from its final value, then
+  comes next. These runs gave no bins, and the divider is not changed yet.
 - **Larger steps.** A larger xtrtol cuts time points but not iterations, because each point
   then takes more of them. The corner run at xtrtol 5 took as many iterations as at xtrtol 2
   (step control, above), and the reset cycles at xtrtol 7 saved 5 %.
