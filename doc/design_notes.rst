@@ -673,8 +673,8 @@ where its row is.
   misses the 0.1 dB bound at fast_hot, where it had been within 0.055 dB with the 1 ns edges.
   Tighter settings did not close in on the reference: reltol 5e-4 at xtrtol 2 read 0.180 dB
   high at tt, 0.185 dB low at slow_cold and 0.400 dB low at fast_hot, and reltol 3e-4 read
-  0.052 dB low at fast_hot for 47 % more iterations (hand runs of the frame bench with those
-  options for the frame run alone, circuit of commit aa6e938). The frame's SNDR therefore
+  0.163 dB high, 0.056 dB low and 0.052 dB low, for about 47 % more iterations (hand runs of
+  the frame bench with those options for the frame run alone, circuit of commit aa6e938). The frame's SNDR therefore
   carries 0.2 to 0.4 dB of numerical scatter at these tolerances, against more than 13 dB of
   margin on its row. The frame run keeps xtrtol 2 at reltol 1e-3, within 0.25 dB (1 % of the
   row's limit) of the reference at every corner, and the 0.1 dB bound stays missed at
