@@ -631,13 +631,21 @@ Stability and power run time
   most of a clock cycle's 250 or so points fall at its edges. The datasheet still asks for
   16 reset cycles before a bin is read, because the bins need them and the supply current
   does not.
+- **Start-up run time.** With every bias output loaded by its receivers and both lengths
+  run, the start-up deck takes steps of up to 100 ns in the quiet forced-start run and 50 ns
+  on the 100 us ramp. Every figure matched the same deck at 10 ns steps at the three locked
+  corners (``signoff sim signoff/lufdex.toml startup``, commit 38d3f31, schematic of
+  lufdex_bias), and the bench takes under a core-minute a corner.
 - **Power at reltol 1e-3.** With the clock buffer's 0.2 ns input edges the deck ran through
   at reltol 1e-3 (cshunt and gmin as before) at both lengths, where it had stopped inside
   the sequencer at 1 ns edges. It read 0.651827 and 0.368295 mW (ratio 0.56502) against
   0.650963 and 0.367849 mW (0.56508) at reltol 1e-4, and every block's share within 0.1 uW,
   in 270 and 526 s of one core against about 540 and 1250 s (hand runs of the decks of
-  ``signoff sim signoff/lufdex.toml power --corner tt``, commit aa6e938, on a shared
-  machine). The ladder now starts at reltol 1e-3 and falls back to reltol 1e-4.
+  ``signoff sim signoff/lufdex.toml power --corner tt``, commit aa6e938, drawn cell
+  extracted, other blocks and the sequencer's kit cells schematic, on a shared machine). The
+  ladder now starts at reltol 1e-3 and falls back to reltol 1e-4. cshunt is still needed:
+  without it the 8-point run at reltol 1e-4 stopped on 'timestep too small' at 0.96 us at
+  the clock buffer's inner node (xclkbuf.net1) with the 0.2 ns edges as well.
 
 Step control
 ------------
@@ -674,7 +682,8 @@ where its row is.
   Tighter settings did not close in on the reference: reltol 5e-4 at xtrtol 2 read 0.180 dB
   high at tt, 0.185 dB low at slow_cold and 0.400 dB low at fast_hot, and reltol 3e-4 read
   0.163 dB high, 0.056 dB low and 0.052 dB low, for about 47 % more iterations (hand runs of
-  the frame bench with those options for the frame run alone, circuit of commit aa6e938). The frame's SNDR therefore
+  the frame bench with those options for the frame run alone, circuit of commit aa6e938,
+  drawn cell extracted, other blocks schematic). The frame's SNDR therefore
   carries 0.2 to 0.4 dB of numerical scatter at these tolerances, against more than 13 dB of
   margin on its row. The frame run keeps xtrtol 2 at reltol 1e-3, within 0.25 dB (1 % of the
   row's limit) of the reference at every corner, and the 0.1 dB bound stays missed at
@@ -688,8 +697,8 @@ where its row is.
   nominal, while the offset rows run 8 samples. A run that stalls still falls back to the
   reference settings and the solver ladder.
 - **Runs.** The table comes from ``signoff sim tools/steps.toml`` of the benches in
-  ``make step-check`` on the circuit of commit aa6e938, the first with 0.2 ns clock edges, on
-  a machine shared with other runs, so only time points and iterations are given. The
+  ``make step-check`` on the circuit of commit aa6e938, the first with 0.2 ns clock edges
+  (drawn cell extracted, other blocks schematic), on a machine shared with other runs, so only time points and iterations are given. The
   settings tried with the 1 ns edges (xtrtol 1 and 5 with the loose tolerances, the frame
   at xtrtol 1 and reltol 1e-3) chose the same settings except the 8-point trims.
 
@@ -746,7 +755,8 @@ compared, because the runs shared the machine.
   edge's 50 % point) the same trim deck took 15,792 Newton iterations against 19,779 and
   moved its trim bins by at most 8.6 uV. Over the first two mismatch samples of ``offset`` at
   each locked corner (``signoff sim signoff/lufdex.toml offset --samples 2``, commit
-  aa6e938, against the clean-clone run of commit eea3202) the trim runs took 15 to 20 %
+  aa6e938, against the clean-clone run of commit eea3202, both with the drawn cell extracted
+  and the other blocks schematic) the trim runs took 15 to 20 %
   fewer iterations, and the corner runs 19 % fewer at tt, 10 to 14 % at fast_hot and under
   2 % at slow_cold. The row figures moved by at most 9.2 uV (trimmed_mv, tt sample 2), 5.4 uV
   (trimmed_bin2_mv), 2.4 uV (settle_mv) and 5.3 uV (untrimmed_mv), the gain by at most
@@ -754,8 +764,8 @@ compared, because the runs shared the machine.
   ``reset`` read 0.00056 % at tt against 0.00058 %, and ``power`` 0.650963 and 0.367849 mW
   against 0.650912 and 0.367836 mW. The power, reset and model decks take the same edges.
 - **Non-overlap generators.** Each integrator's CMFB has its own non-overlap generator of
-  twelve kit cells, and they switch at every edge. On the trim deck with the 0.2 ns edges
-  (15,924 iterations), generators with two delay inverters a phase instead of four took
+  twelve kit cells, and they switch at every edge. On hand-run copies of the same trim deck
+  with the 0.2 ns edges (15,924 iterations; drawn cell extracted, other blocks schematic), generators with two delay inverters a phase instead of four took
   14,454, one generator of four shared by both integrators 16,356 (26 fewer devices to
   load), and one shared generator of two 14,895 (34 fewer). These change the CMFB's
   non-overlap and its phase wiring for at most a tenth of the run time, so they were not
@@ -765,9 +775,10 @@ compared, because the runs shared the machine.
   the bin of symbol 0 by up to 24 and 8.4 uV (hand runs of the signoff decks through
   ``lufdex.channel``). The channel still settles at the microvolt level after 12 cycles, so
   the 16 cycles stand.
-- **What settles in the reset cycles.** A run of the trim deck of tt sample 1 with reset
-  held for 3.2 us (0.2 ns clock edges, node voltages averaged over each clock period) shows
-  what still moves. The output common-mode reference vcm_out, a divider of about 84 kohm
+- **What settles in the reset cycles.** A hand run of the trim deck of tt sample 1 from the
+  clean-clone run of commit eea3202 with reset held for 3.2 us (0.2 ns clock edges, drawn
+  cell extracted, other blocks schematic, node voltages averaged over each clock period)
+  shows what still moves. The output common-mode reference vcm_out, a divider of about 84 kohm
   with 1.5 pF, settles with a time constant of about 0.22 us and is still 5.0 mV from its
   final value when the 16 cycles end at 1.11 us, and the integrators' output common mode
   follows it (8.2 mV). The summing nodes and the multipliers' common-mode loops are 0.7 to
