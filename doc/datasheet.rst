@@ -181,7 +181,10 @@ clean clone with an empty HOME, whose run times are in ``doc/bench_times.rst``. 
 rows simulate the drawn multiplier cell from its extracted layout (signoff's extraction, with
 the fingers of each device merged, ``make merged``) and the other blocks as schematics with
 estimated wire loads. The drawn cell's own row comes from Magic's extracted netlist of the
-cell. Mismatch rows take the worst of their fixed-seed samples.
+cell. Mismatch rows take the worst of their fixed-seed samples. The bin SNDR rows are of
+nominal devices without mismatch, from transients in which no device makes noise; the trim
+cancels offset and not the gain mismatch between the I and Q paths, and the SNDR over mismatch
+(``make yield8``) has not run on this circuit.
 
 .. list-table::
    :header-rows: 1
@@ -337,11 +340,11 @@ The 16-point frame at the other two corners gives 35.7 dB at slow_cold and 40.4 
 fast_hot (``make frame16-corners``, ``doc/sweep_frame16.rst``, commit d0a828d's circuit, drawn
 cell extracted, other blocks schematic; signoff labels these channel runs "on the schematic").
 
-At the rated input of 0.3 V differential peak, the 8-point bin holds at least 25 dB of SNDR
-at every corner. The runs take the frame bench's test frame, scaled from its 0.203 V peak to
-exactly 0.3 V, and scale the reference bins with it (``make frame8-fullscale``, table
-"8-point frame scaled in level", commit de37e31, drawn cell extracted with its fingers merged,
-other blocks schematic).
+At the rated input of 0.3 V differential peak, the 8-point bin of nominal devices holds at
+least 25 dB of SNDR at every corner. The runs take the frame bench's test frame, scaled from
+its 0.203 V peak to exactly 0.3 V, and scale the reference bins with it
+(``make frame8-fullscale``, table "8-point frame scaled in level", commit de37e31, drawn cell
+extracted with its fingers merged, other blocks schematic).
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,8 @@ Each finding below changed the plan. A second reading of the plan and the specif
 without simulation, found the cases S1 to S4, which we took along with the first transistor
 cut. A review of the first cut found the cases V1 to V5, and the change of the trim reference
 that followed was reviewed on its own (cases T1 and on). A review of the corners work found
-the cases W1 to W7; W2, W4, W5, W6 and W7 are closed here, and W1 and W3 are open.
+the cases W1 to W7, and a reading of the documents found W8; W2 and W4 to W8 are closed here,
+and W1 and W3 are open.
 
 "Not yet built" means that the part which covers the case does not exist yet. It is listed
 in ``signoff/pending``.
@@ -364,6 +365,12 @@ well as at the circuit.
      - low
      - README says that the untrimmed offset is read at 27 C and 1.2 V and referred through
        the corner's gain, and the datasheet names the crossings that failed.
+     - README.md; ``doc/datasheet.rst``.
+   * - W8
+     - The bin SNDR figures named no conditions, and "after trim" read as a trimmed die.
+     - medium
+     - README and datasheet say they are of nominal devices in noiseless transients, trim
+       cancels offset only, and yield8 has not run.
      - README.md; ``doc/datasheet.rst``.
 
 Review of the model, the logic and the flow

@@ -27,7 +27,10 @@ has more figures). The channel rows simulate the drawn multiplier cell from its 
 layout and the other blocks as schematics with estimated wire loads; the drawn cell's own row
 comes from Magic's extraction of the cell. The model rows compare the real-number model, with
 its parameters from block runs at the corner, with the transistor channel, and the dynamic
-range is the model's alone, with its noise estimated from .noise.
+range is the model's alone, with its noise estimated from .noise. The transistor channel's bin
+SNDR figures are of nominal devices without mismatch, from transients in which no device makes
+noise; the trim cancels offset and not the gain mismatch between the I and Q paths, and the
+SNDR over mismatch (`make yield8`) has not run on this circuit.
 
 | Row | Figure (bench) | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|
