@@ -801,14 +801,16 @@ compared, because the runs shared the machine.
   up to a fifth of the iterations and xtrtol 3 at 8 points a tenth, and no other more than
   10 %. The sign-off's time is set by the circuit time its rows need: 24 offset samples of
   two runs, three 8-point frames, six 16-point offset samples and the 16-point frame, each run
-  with 16 reset cycles after power-up. The clean-clone run of commit 2bf5409 took 330
-  core-minutes, and that of commit 8f3689c, with the same circuit and benches, 243
-  (``doc/bench_times.rst``): the same runs cost about a quarter less in the second, for a
-  reason that was not looked into. The second came under the 250 core-minutes asked for the
-  sign-off, and neither under the 200 of the budget, which is out of reach with the present
-  channel and benches; the rows and samples are locked (``signoff/pending``, ci_time). A
-  faster common-mode reference would let the channel wake in fewer reset cycles (what
-  settles in the reset cycles, above), which is the largest cut left.
+  with 16 reset cycles after power-up. The clean-clone runs of commits 2bf5409, 8f3689c and
+  6bbc632, with the same circuit and benches, took 330, 243 and 117 core-minutes
+  (``doc/bench_times.rst``). They gave the same figures, and every bench of more than a
+  core-minute took 2.6 to 3.5 times less in the third than in the first, so the spread is
+  the machines' speed. The third
+  came under the 200 core-minutes of the budget, and the first two did not: on the slower
+  machines the budget is out of reach with the present channel and benches, and the rows
+  and samples are locked (``signoff/pending``, ci_time). A faster common-mode reference
+  would let the channel wake in fewer reset cycles (what settles in the reset cycles,
+  above), which is the largest cut left.
 
 Sequencer bench and flow
 ------------------------

@@ -66,8 +66,9 @@ drawn multiplier cell (`layout/lufdex_mult_cell.tcl`, picture in `doc/lufdex_mul
 ends in SIGNOFF PASS: zero DRC errors, an LVS match, its row met at every corner and its planted
 layout fault (XQ4's drain strapped to qb) caught by LVS. Work that has no row in the
 configuration yet stays open in `signoff/pending` with its reason: the crossed corners, the
-recorded sweeps, the CI time (at best 40 minutes and 243 core-minutes on 8 cores, in the
-clean-clone run of commit 8f3689c, against the 200 of the budget) and the trim DAC's linearity.
+recorded sweeps, the CI time (21 minutes and 117 core-minutes on 8 cores in the clean-clone run
+of commit 6bbc632, but 243 and 330 core-minutes on the slower machines of two earlier runs of
+the same circuit and benches, against the 200 of the budget) and the trim DAC's linearity.
 
 ## Use
 
