@@ -177,8 +177,8 @@ Figures
 -------
 
 Every figure below comes from the whole sign-off run of commit 2bf5409 made by ``.ci/run`` in a
-clean clone with an empty HOME, whose run times are in ``doc/bench_times.rst``. The channel
-rows simulate the drawn multiplier cell from its extracted layout (signoff's extraction, with
+clean clone with an empty HOME, whose run times are in Bench times. The channel rows
+simulate the drawn multiplier cell from its extracted layout (signoff's extraction, with
 the fingers of each device merged, ``make merged``) and the other blocks as schematics with
 estimated wire loads. The drawn cell's own row comes from Magic's extracted netlist of the
 cell. Mismatch rows take the worst of their fixed-seed samples. The bin SNDR rows are of
@@ -337,8 +337,9 @@ cancels offset and not the gain mismatch between the I and Q paths, and the SNDR
      - at least 0
 
 The 16-point frame at the other two corners gives 35.7 dB at slow_cold and 40.4 dB at
-fast_hot (``make frame16-corners``, ``doc/sweep_frame16.rst``, commit d0a828d's circuit, drawn
-cell extracted, other blocks schematic; signoff labels these channel runs "on the schematic").
+fast_hot (``make frame16-corners`` and its table, 16-point frame at the extreme corners;
+commit d0a828d's circuit, drawn cell extracted, other blocks schematic; signoff labels these
+channel runs "on the schematic").
 
 At the rated input of 0.3 V differential peak, the 8-point bin of nominal devices holds at
 least 25 dB of SNDR at every corner. The runs take the frame bench's test frame, scaled from
@@ -382,7 +383,7 @@ alone, and it is an estimate, because the model's noise is a seeded random seque
 the multiplier's .noise. Above the frame's level the model's SNDR levels off near 13.6 dB,
 because clipped BPSK bins keep their sign, so the curve has no upper 3 dB crossing and the range
 ends at the rated input. The model takes its parameters from block runs at the corner in the
-same bench (``doc/design_notes.rst``, real-number model).
+same bench (Design notes, real-number model).
 
 The trimmed offset is the worse of two shorted symbols read at the corner with the code
 trimmed at 27 C and 1.2 V: symbol 0, the first after the reset cycles, and symbol 2, after a
@@ -484,7 +485,7 @@ Not met yet
 ``signoff/pending`` lists what is not met or not built. Every row of the configuration is
 met in the run above, at every corner where it is judged, and the four planted faults are
 caught. The crossed corners are recorded on this circuit
-(``doc/crossings.rst``, benches before the clock buffer), and they failed at five crossings:
+(Crossed corners, benches before the clock buffer), and they failed at five crossings:
 the multiplier's headroom was 0.0499 V at ff, 85 C, 1.14 V, the bias headroom -0.027 V and no
 level-loop unity gain at ss with bcs passives, 85 C, 1.14 V, no level-loop unity gain at fs,
 85 C, 1.14 V, the stability deck did not finish at ss, 85 C, 1.14 V and at sf, -20 C,

@@ -193,7 +193,7 @@ runs of the circuit of commit fb4977e unless a line says otherwise.
   moves by -12 % at ss and +20 % at ff, the offset at mid-code by -3 to +2 % and +3 to +9 %.
   The remaining drift comes from the supply (the taps are a supply fraction) and from the
   DAC's own mirror chain. This changes the plan, so it went through a review of its own
-  (``doc/design_review.rst``, third table).
+  (Design review, review of the trim reference).
 - **The DAC reference was still settling in symbol 0.** The corner run reads a shorted
   symbol 0, a carrier, and a shorted symbol 2. With the old DAC reference, slow_cold sample 2
   read 0.89 mV between symbols 0 and 2 at code 8. At power-up the PMOS gate capacitance lifts
@@ -271,7 +271,7 @@ Solver and corners
   dead-state row at every corner.
 - **Crossed corners.** ``make crossings`` ran the block benches and the short channel benches
   at eight crossings on the circuit of commit c867d10, before the headroom and trim changes
-  (``doc/crossings.rst``). Phase margins, reset and start-up held wherever the benches ran.
+  (Crossed corners). Phase margins, reset and start-up held wherever the benches ran.
   The OTA's and the coefficient generator's headroom failed there as at the locked corners,
   the multiplier's fell to 44 mV at ff, 85 C, 1.14 V and the bias's to -9 mV at ss with bcs
   passives, 85 C, 1.14 V. The stability deck at sf and fs at -20 C fell back to a transient
@@ -280,7 +280,7 @@ Solver and corners
   crossings are run again on the final circuit.
 - **Crossed corners on the present circuit.** ``make crossings`` ran again (one configuration
   a crossing, six runs at a time) on the circuit of commit d0a828d; the table in
-  ``doc/crossings.rst`` names commit 77f6eab, which changed only documents and the pending
+  Crossed corners names commit 77f6eab, which changed only documents and the pending
   list after it. signoff labels these runs "schematic", but the drawn cell is its extraction
   in every bench that includes the channel. ``mult_dc`` at sf, -20 C, 1.14 V was stopped
   after 17 minutes, as it fails at every other corner. ``stability`` met every row at tt, ff at -20 C and 1.26 V, ff with wcs passives
@@ -803,7 +803,7 @@ compared, because the runs shared the machine.
   two runs, three 8-point frames, six 16-point offset samples and the 16-point frame, each run
   with 16 reset cycles after power-up. The clean-clone runs of commits 2bf5409, 8f3689c and
   6bbc632, with the same circuit and benches, took 330, 243 and 117 core-minutes
-  (``doc/bench_times.rst``). They gave the same figures, and every bench of more than a
+  (Bench times). They gave the same figures, and every bench of more than a
   core-minute took 2.6 to 3.5 times less in the third than in the first, so the spread is
   the machines' speed. The third
   came under the 200 core-minutes of the budget, and the first two did not: on the slower
@@ -821,7 +821,7 @@ Sequencer bench and flow
   mid-symbol and the model's bins against a DFT computed in the bench. The bins must agree
   within 0.25 mV plus 0.1 %, under a quarter of one trim unit's share of a bin, and the
   largest difference seen was 0.0102 mV (``python3 -m lufdex.logic``, model at its nominal
-  values, the same runs as below). Mutants tried by hand on copies (the phase
+  values, the same runs as below). Mutants on copies (the phase
   restarting one piece late, valid in symbol 0, chop on the rising edge, C_I 1 % high in the
   model) were all caught. The planted fault takes the Q phase a quarter turn back, so the Q
   line carries +sin (1918 failures). These counts come from ``python3 -m lufdex.logic`` on
@@ -959,5 +959,5 @@ Power split
   ``signoff sim signoff/lufdex.toml power --corner tt``, drawn cell extracted, other blocks
   schematic).
 - **Its cost.** With cshunt the bench took 34.1 core-minutes in the sign-off run of commit
-  eea3202 against 19.5 before (``doc/bench_times.rst``). The split could run outside CI as a
+  eea3202 against 19.5 before (Bench times). The split could run outside CI as a
   recorded run, with the power bench back on its old deck (``signoff/pending``, ci_time).

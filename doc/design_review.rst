@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, by working concrete cases through it by hand.
-Each finding below changed the plan. A second reading of the plan and the specification, also
-without simulation, found the cases S1 to S4, which we took along with the first transistor
-cut. A review of the first cut found the cases V1 to V5, and the change of the trim reference
-that followed was reviewed on its own (cases T1 and on). A review of the corners work found
-the cases W1 to W7, and a reading of the documents found W8; W2 and W4 to W8 are closed here,
-and W1 and W3 are open.
+The plan was reviewed before any circuit work, by working concrete cases through it without
+simulation. Each finding below changed the plan. A second reading of the plan and the
+specification, also without simulation, found the cases S1 to S4, which we took along with the
+first transistor cut. A review of the first cut found the cases V1 to V5, and the change of the
+trim reference that followed was reviewed on its own (cases T1 and on). A review of the corners
+work found the cases W1 to W7, and a reading of the documents found W8; W2 and W4 to W8 are
+closed here, and W1 and W3 are open.
 
 "Not yet built" means that the part which covers the case does not exist yet. It is listed
 in ``signoff/pending``.
@@ -103,7 +103,7 @@ First review
      - high
      - A 200 core-minute budget over every configuration and fault, with each bench's
        time recorded.
-     - ``doc/bench_times.rst``, from the recorded CI run.
+     - Bench times, from the recorded CI run.
    * - R13
      - The SNDR had no error budget.
      - medium
@@ -208,16 +208,16 @@ Review of the first cut
      - The beta-multiplier core and the trim reference, which draw the same at both
        lengths, run at half their current with every device at half its width and each
        rppd at twice its length, so every node sits where it did: 11 uA less at both
-       lengths, and the ratio is 0.566 (``doc/design_notes.rst``, power at 16 points).
+       lengths, and the ratio is 0.566 (Design notes, power at 16 points).
      - ``power`` at tt (row ``power_ratio``; the 5 % margin is checked against the figure in
        the datasheet, not by a row).
 
 Review of the trim reference
 ----------------------------
 
-The change of the trim reference and of the offset benches (``doc/design_notes.rst``, offset
-over corners) was given, with the specification, to a reviewer who had no part in it. The
-review worked by hand from the change as written and ran nothing. The measured figures in the
+The change of the trim reference and of the offset benches (Design notes, offset over
+corners) was given, with the specification, to a reviewer who had no part in it. The
+review worked from the change as written and ran nothing. The measured figures in the
 last column come from the ``offset`` runs named in the datasheet.
 
 .. list-table::
@@ -365,13 +365,13 @@ well as at the circuit.
      - low
      - README says that the untrimmed offset is read at 27 C and 1.2 V and referred through
        the corner's gain, and the datasheet names the crossings that failed.
-     - README.md; ``doc/datasheet.rst``.
+     - README; Lufdex datasheet.
    * - W8
      - The bin SNDR figures named no conditions, and "after trim" read as a trimmed die.
      - medium
      - README and datasheet say they are of nominal devices in noiseless transients, trim
        cancels offset only, and yield8 has not run.
-     - README.md; ``doc/datasheet.rst``.
+     - README; Lufdex datasheet.
 
 Review of the model, the logic and the flow
 -------------------------------------------
@@ -418,7 +418,7 @@ on copies.
        level, because clipped BPSK bins keep their sign, so the curve has no upper crossing.
      - medium
      - The dynamic range ends at the rated 0.3 V differential peak.
-     - ``model`` (stretch row dynamic_range_model); ``doc/design_notes.rst``, real-number
+     - ``model`` (stretch row dynamic_range_model); Design notes, real-number
        model.
    * - X5
      - The four symbols that the model and the transistors share carry one bin-1 sign pair,

@@ -22,7 +22,7 @@ bias current halves.
 ## Results
 
 All figures come from the whole sign-off run of commit 2bf5409 made by `.ci/run` in a clean
-clone with an empty HOME (`doc/bench_times.rst` records its run times, and `doc/datasheet.rst`
+clone with an empty HOME (the bench times in `doc/` record its run times, and the datasheet there
 has more figures). The channel rows simulate the drawn multiplier cell from its extracted
 layout and the other blocks as schematics with estimated wire loads; the drawn cell's own row
 comes from Magic's extraction of the cell. The model rows compare the real-number model, with
