@@ -799,18 +799,19 @@ compared, because the runs shared the machine.
   the chop and coefficient switches, and every iteration evaluates every PSP device of the
   channel. Of the changes that kept the bins within 10 uV, the clock buffer's input edge cut
   up to a fifth of the iterations and xtrtol 3 at 8 points a tenth, and no other more than
-  10 %. The sign-off's time is set by the circuit time its rows need: 24 offset samples of
-  two runs, three 8-point frames, six 16-point offset samples and the 16-point frame, each run
-  with 16 reset cycles after power-up. The clean-clone runs of commits 2bf5409, 8f3689c and
-  6bbc632, with the same circuit and benches, took 330, 243 and 117 core-minutes
-  (Bench times). They gave the same figures, and every bench of more than a
-  core-minute took 2.6 to 3.5 times less in the third than in the first, so the spread is
-  the machines' speed. The third
-  came under the 200 core-minutes of the budget, and the first two did not: on the slower
-  machines the budget is out of reach with the present channel and benches, and the rows
-  and samples are locked (``signoff/pending``, ci_time). A faster common-mode reference
-  would let the channel wake in fewer reset cycles (what settles in the reset cycles,
-  above), which is the largest cut left.
+  10 %. The sign-off's time is set by the circuit time its rows need: 24 offset samples of two
+  runs, three 8-point frames, six 16-point offset samples and the 16-point frame, each run
+  with 16 reset cycles after power-up. The clean-clone runs of commits 2bf5409, 8f3689c,
+  6bbc632 and 3b1ac6e, with the same circuit and benches, took 330, 243, 117 and 137
+  core-minutes (Bench times). They gave the same figures, and every bench of more than a
+  core-minute took 2.6 to 3.5 times less in the third than in the first, so the spread is the
+  machines' speed. The fourth ran on the same processor model as the third, and each bench
+  took up to a third longer there; what made that difference was not looked into. The third
+  and fourth came under the 200 core-minutes of the budget, and the first two did not: on the
+  slower machines the budget is out of reach with the present channel and benches, and the
+  rows and samples are locked (``signoff/pending``, ci_time). A faster common-mode reference
+  would let the channel wake in fewer reset cycles (what settles in the reset cycles, above),
+  which is the largest cut left.
 
 Sequencer bench and flow
 ------------------------
